@@ -1,0 +1,52 @@
+eritau function: start-up trim, then +1, -1, +80 and -80 mV with the controller in d_cosim
+.include ../cells/eritau_analog.spice
+.include ../cells/eritau_core.spice
+.include controller.inc
+
+vdd vdd 0 {vdd}
+vref vref_src 0 {vref}
+rref vref_src vref 1k
+
+* 400 kHz clock with 5 ns edges through the pad's resistance
+vclk clk_src 0 pulse(0 {vdd} 1.25u 5n 5n {0.5/fclk-5n} {1/fclk})
+rclk clk_src clk 1k
+
+vrstn rst_n 0 pwl(0 0 10u 0 10.005u {vdd})
+ven en 0 {vdd}
+vtrimovr trim_ovr 0 0
+vtrimin trim_in 0 0
+
+* front end: the sample rides on the converter's own cm, through 10 kOhm
+.param frame = {160 / fclk}
+.param first = {10u + 9 * frame + 50u}
+vsig sig 0 pwl(0 0 {first} 0 {first + 1u} 1m {first + frame} 1m {first + frame + 1u} -1m
++ {first + 2 * frame} -1m {first + 2 * frame + 1u} 80m {first + 3 * frame} 80m {first + 3 * frame + 1u} -80m)
+efront front cm sig 0 1
+rfront front vin 10k
+
+xanalog vdd 0 vref vin cm clk ladder_en rst smp sel_in sel_t16 sel_t128 az ocm amp
++ strobe_en strobe_both trim3 trim2 trim1 trim0 cmp_hi cmp_lo eritau_analog
+
+xcontroller clk rst_n en trim_ovr trim_in trim_in trim_in trim_in cmp_hi cmp_lo
++ ladder_en rst smp sel_in sel_t16 sel_t128 az ocm amp strobe_en strobe_both
++ trim3 trim2 trim1 trim0 sign code6 code5 code4 code3 code2 code1 code0 valid trimmed eritau_controller
+
+* controller outputs load like the next stage's flip-flop inputs
+csign sign 0 2f
+cvalid valid 0 2f
+ctrimmed trimmed 0 2f
+
+.save v(valid) v(sign) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(trimmed)
++ v(trim3) v(trim2) v(trim1) v(trim0) v(smp) v(vin) v(cm) v(xanalog.va)
+* reltol of 1e-3 takes a frame from 180 s to 75 s of CPU; the codes must not move when it is halved
+.options reltol=1e-3
+.tran 0.1u 5.25m
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata function_wave.txt v(valid) v(sign) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++ v(trimmed) v(trim3) v(trim2) v(trim1) v(trim0) v(smp) v(vin) v(cm)
+.endc
+.end

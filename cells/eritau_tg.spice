@@ -1,0 +1,13 @@
+.subckt eritau_tg a b en enb vdd vss
+
+* l = 0.5 um keeps the off leakage into the 5 pF and 1.5 pF nodes near a pA at ff and 70 C,
+* while 60 kOhm or less on still settles 5 pF within a sample phase
+xn a en b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp a enb b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* dummies of half the gate area on each side take back the channel charge
+xdna a enb a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdpa a en a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdnb b enb b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdpb b en b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends

@@ -1,0 +1,122 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure import function_codes, noise_budget, waves
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9g}" for value in row) for row in rows) + "\n")
+
+
+def converter_table(path, results, vdd=1.8, trimmed_from=0.0):
+    """A wave table with one sample and one valid pulse per 400 us frame."""
+    time = np.arange(0, 400e-6 * len(results), 0.1e-6)
+    columns = {"time": time}
+    frame = np.floor(time / 400e-6).astype(int)
+    inside = time - frame * 400e-6
+    smp = (inside > 140e-6) & (inside < 155e-6)
+    valid = (inside > 300e-6) & (inside < 302.5e-6)
+    sample = np.array([results[index][0] for index in frame])
+    columns["v(valid)"] = vdd * valid
+    columns["v(smp)"] = vdd * smp
+    columns["v(trimmed)"] = vdd * (time >= trimmed_from)
+    columns["v(sign)"] = vdd * np.array([results[index][1] for index in frame])
+    for bit in range(7):
+        columns[f"v(code{bit})"] = vdd * np.array([(results[index][2] >> bit) & 1 for index in frame])
+    for bit in range(4):
+        columns[f"v(trim{bit})"] = vdd * (bit == 3) * np.ones_like(time)
+    columns["v(cm)"] = 0.5 * np.ones_like(time)
+    columns["v(vin)"] = 0.5 + sample
+    write_table(path, columns)
+
+
+def test_ideal_code_follows_the_log_law():
+    assert function_codes.ideal_code(1e-3) == 74
+    assert function_codes.ideal_code(-1e-3) == 74
+    assert function_codes.ideal_code(50e-3) == 11
+    assert function_codes.ideal_code(0.2e-3) == 96
+    assert function_codes.ideal_code(0.15) == 0
+
+
+def test_error_counts_a_wrong_sign_across_zero():
+    assert function_codes.error_counts(1e-3, True, 74) == 0
+    assert function_codes.error_counts(1e-3, True, 72) == 2
+    assert function_codes.error_counts(1e-3, False, 74) == 148
+    assert function_codes.error_counts(-80e-3, False, 4) == 0
+
+
+def test_conversions_decode_bits_and_samples(tmp_path):
+    path = tmp_path / "wave.txt"
+    converter_table(path, [(1e-3, 1, 74), (-1e-3, 0, 70), (80e-3, 1, 4), (-80e-3, 0, 3)])
+    found = function_codes.conversions(waves.read_table(path), 1.8)
+    assert [(round(sample * 1e3, 3), sign, code) for sample, sign, code, _ in found] == [
+        (1.0, True, 74), (-1.0, False, 70), (80.0, True, 4), (-80.0, False, 3)]
+    errors = [function_codes.error_counts(sample, sign, code) for sample, sign, code, _ in found]
+    assert max(errors) == 4
+    assert errors.index(max(errors)) == 1
+
+
+def test_worst_error_does_not_depend_on_order(tmp_path):
+    first, second = tmp_path / "a.txt", tmp_path / "b.txt"
+    converter_table(first, [(1e-3, 1, 69), (-1e-3, 0, 74)])
+    converter_table(second, [(-1e-3, 0, 74), (1e-3, 1, 69)])
+    for path in (first, second):
+        found = function_codes.conversions(waves.read_table(path), 1.8)
+        assert max(function_codes.error_counts(s, sign, c) for s, sign, c, _ in found) == 5
+
+
+def test_results_before_trim_are_left_out(tmp_path):
+    path = tmp_path / "wave.txt"
+    converter_table(path, [(1e-3, 1, 10), (1e-3, 1, 74)], trimmed_from=400e-6)
+    found = function_codes.conversions(waves.read_table(path), 1.8)
+    assert [code for _, _, code, _ in found] == [74]
+
+
+def test_garbled_or_missing_table_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time v(valid)\n0 0\n1e-6 oops\n2e-6 0\n")
+    with pytest.raises(ValueError):
+        waves.read_table(path)
+    with pytest.raises(OSError):
+        waves.read_table(tmp_path / "absent.txt")
+    short = tmp_path / "short.txt"
+    write_table(short, {"time": np.arange(5.0), "v(valid)": np.zeros(5)})
+    with pytest.raises(ValueError):
+        function_codes.conversions(waves.read_table(short), 1.8)
+
+
+def test_excess_factor_of_a_known_white_spectrum():
+    kelvin, gm = 343.15, 132e-9
+    frequency = np.logspace(1, 6, 51)
+    density = np.sqrt(2.9 * 4 * noise_budget.BOLTZMANN * kelvin * gm) * np.ones_like(frequency)
+    assert noise_budget.excess_factor(frequency, density, gm, kelvin) == pytest.approx(2.9, rel=1e-6)
+    assert noise_budget.excess_factor(frequency, 2 * density, gm, kelvin) == pytest.approx(11.6, rel=1e-6)
+    with pytest.raises(ValueError):
+        noise_budget.excess_factor(frequency, density, -gm, kelvin)
+
+
+def test_budget_terms_match_hand_figures():
+    terms = noise_budget.budget(2.9, 343.15, 5.0)
+    assert terms["vn_sampling_uv"] == pytest.approx(30.8, abs=0.1)
+    assert terms["vn_regeneration_uv"] == pytest.approx(30.8 * math.sqrt(2.9), abs=0.2)
+    assert terms["vn_autozero_uv"] == pytest.approx(30.8 * math.sqrt(2.9 * 0.1 * 5 / 1.5), abs=0.2)
+    total = math.sqrt(sum(terms[name] ** 2 for name in terms if name != "vn_uv"))
+    assert terms["vn_uv"] == pytest.approx(total)
+
+
+def test_noise_inputs_that_are_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(ValueError):
+        noise_budget.read_figure("gm_s = 1e-7\n", "cm_noise_uv")
+    with pytest.raises(ValueError):
+        noise_budget.read_figure("gm_s = nan\n", "gm_s")
+    spectrum = tmp_path / "noise.txt"
+    spectrum.write_text("10 1e-12\n100 x\n1000 1e-12\n")
+    with pytest.raises(ValueError):
+        noise_budget.read_spectrum(spectrum)
+    narrow = np.array([1.0, 2.0, 3.0])
+    with pytest.raises(ValueError):
+        noise_budget.excess_factor(narrow, narrow, 1e-7, 300)
