@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Convert bench: tau(code) of the core, the trim code from it, and log conformity of the whole converter."""
+"""Regeneration time constant against the trim code, and log conformity of the whole converter at the chosen code."""
 
 import math
 import os
@@ -21,7 +21,7 @@ NOMINAL_TAU = 40e-6
 APPLIED = (2e-3, -5e-3, 20e-3, -50e-3, -2e-3, 5e-3, -20e-3, 50e-3)
 # reset is released at 10 us, and frame 0 starts at the third rising clock edge after it
 FRAME_ZERO = 16.25e-6
-FRAMES_STEP = "0.1u"
+FRAMES_STEP = "0.25u"
 FAILURE = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|error:|simulation\(s\) aborted|timestep too small|"
                      r"unable to open|no such command|undefined parameter|too (few|many) parameters|"
                      r"is not a valid .* line", re.I | re.M)
@@ -60,7 +60,7 @@ def expected_tau(code):
     return NOMINAL_TAU / (1 + 0.05 * (code - 8))
 
 
-def characterise(folder, common, codes, name, vref):
+def characterise(folder, common, codes, vref):
     """tau of the growth of va - cm between tap128 and tap16 above cm, one transient per code."""
     low, high = vref / 128, vref / 16
     runs = []
@@ -68,12 +68,12 @@ def characterise(folder, common, codes, name, vref):
         # twice the nominal tau covers the slow corner's longer tau at the lowest code
         stop = AMP_CLOSES + 2 * expected_tau(code) * math.log(1.1 * high / TAU_SAMPLE)
         runs += [f"alterparam code = {code}", "reset", f"tran 0.25u {stop * 1e6:.2f}u",
-                 f"wrdata {name}_code{code}.txt v(va) v(cm)"]
+                 f"wrdata convert_tau_code{code}.txt v(va) v(cm)"]
     deck = fill("convert_tau.sp", common | {"runs": "\n".join(runs)})
-    seconds = ngspice(folder, name, deck)
+    seconds = ngspice(folder, "convert_tau", deck)
     taus = {}
     for code in codes:
-        table = waves.read_table(folder / f"{name}_code{code}.txt")
+        table = waves.read_table(folder / f"convert_tau_code{code}.txt")
         growth = table["v(va)"] - table["v(cm)"]
         after = table["time"] >= AMP_CLOSES
         taus[code] = conformity.fit_tau(table["time"][after], growth[after], low, high)
@@ -129,18 +129,14 @@ def main():
     common = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"], "root": ROOT}
 
     # characterisation of the core
-    taus, tau_seconds = characterise(folder, common, CHARACTERISED, "convert_tau", vref)
+    taus, tau_seconds = characterise(folder, common, CHARACTERISED, vref)
     for code, tau in taus.items():
         figure(f"tau_code{code}_us", tau * 1e6)
 
-    # trim code from the characterised tau, then tau at that code on its own run
+    # trim code from the characterised tau, whose own run gives tau at that code
     code = conformity.choose_code(list(taus), list(taus.values()))
     figure("trim_code", code)
-    figure("predicted_half_counts", conformity.half_counts(conformity.interpolate_tau(list(taus), list(taus.values()), code)))
-    if code not in taus:
-        measured, seconds = characterise(folder, common, [code], "convert_tau_trim", vref)
-        taus[code] = measured[code]
-        tau_seconds += seconds
+    figure("trim_half_counts", conformity.half_counts(taus[code]))
     figure("tau_us", taus[code] * 1e6)
     figure("cpu_tau_s", tau_seconds)
 

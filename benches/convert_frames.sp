@@ -42,8 +42,8 @@ cvalid valid 0 2f
 ctrimmed trimmed 0 2f
 
 .control
-* ngspice cuts trtol from 7 to 1 once an XSPICE device is present, which takes twice the time points
-* at every clock edge; the bridges drive only gates, so the analog default is restored
+* ngspice cuts trtol from 7 to 1 once an XSPICE device is present, which more than doubles the time
+* points at every clock edge. The bridges drive only gates, so the analog default is restored
 set xtrtol=7
 save v(valid) v(sign) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(trimmed)
 + v(trim3) v(trim2) v(trim1) v(trim0) v(smp) v(vin) v(cm)

@@ -4,8 +4,10 @@ eritau convert: regeneration time constant of the core against the trim code
 .include @root@/cells/eritau_core.spice
 
 .param code = 8
+* a quarter of tap128, so amp closing has settled before the fit starts
 .param sample = 2m
 
+* supply, and the reference through its pad
 vdd vdd 0 {vdd}
 vref vref_src 0 {vref}
 rref vref_src vref 1k
@@ -23,6 +25,7 @@ cwvthp vthp 0 20f
 cwvthn vthn 0 20f
 cwtap16 tap16 0 20f
 cwtap128 tap128 0 20f
+cwvbp vbp 0 20f
 
 * front end: the sample rides on cm, through 10 kOhm
 efront front cm sample_level 0 1

@@ -32,7 +32,28 @@ vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
 
+* closed loop with vaz started 50 mV off, to see one whole auto-zero frame remove it
+xrst2 va2 cm on off vdd 0 eritau_tg
+xamp2 out2 va2 off on vdd 0 eritau_tg
+xocm2 out2 cm off on vdd 0 eritau_tg
+xaz2 out2 vaz2 on off vdd 0 eritau_tg
+xca20 va2 0 sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xca21 va2 0 sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xca22 va2 0 sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xca23 va2 0 sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xcaz20 vaz2 0 sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcaz21 vaz2 0 sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xdut2 vdd 0 va2 cm cm vaz2 out2 vbp trim3 trim2 trim1 trim0 eritau_ota
+.ic v(vaz2)=0.55
+
 .control
+op
+let vaz_settled = v(vaz)
+tran 0.5u 400u
+meas tran vaz_start find v(vaz2) at=1u
+meas tran vaz_end find v(vaz2) at=400u
+let az_residual_pct = 100 * abs((vaz_end - op1.vaz_settled) / (vaz_start - op1.vaz_settled))
+print az_residual_pct
 ac dec 20 0.1 1e7
 let loop = -v(vaz) / v(azn)
 let mag = db(loop)

@@ -120,3 +120,27 @@ def test_noise_inputs_that_are_missing_or_garbled_fail(tmp_path):
     narrow = np.array([1.0, 2.0, 3.0])
     with pytest.raises(ValueError):
         noise_budget.excess_factor(narrow, narrow, 1e-7, 300)
+
+
+def test_power_figures_are_read_and_rejected_when_absent():
+    from measure import power_total
+    text = "supply_uw = 1.25\nreference_uw = 0.99\n"
+    assert power_total.figure(text, "supply_uw", "log") == 1.25
+    assert power_total.figure(text, "reference_uw", "log") == 0.99
+    with pytest.raises(ValueError):
+        power_total.figure(text, "controller_uw", "log")
+    with pytest.raises(ValueError):
+        power_total.figure("supply_uw = -0.5\n", "supply_uw", "log")
+    with pytest.raises(ValueError):
+        power_total.figure("supply_uw = nan\n", "supply_uw", "log")
+
+
+def test_power_total_adds_the_three_parts(tmp_path, monkeypatch, capsys):
+    from measure import power_total
+    (tmp_path / "run.log").write_text("supply_uw = 1.0\nreference_uw = 1.0\n")
+    report = tmp_path / "controller_power.log"
+    report.write_text("controller_uw = 0.5\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(power_total, "CONTROLLER_REPORT", report)
+    power_total.main()
+    assert "power_uw = 2.5" in capsys.readouterr().out

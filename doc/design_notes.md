@@ -15,3 +15,29 @@ Each entry is a failure met while designing, with its cause and the fix that was
 ## Benches
 
 **The loop bench read a loop gain of 0 dB.** A 1 MH break inductor was a short against the auxiliary input's impedance at 0.01 Hz. It is now 1e15 H, with the sweep from 0.1 Hz.
+
+## Comparator and strobe
+
+**The plan's 3 um2 input pair gave 6.6 mV of threshold sigma.** The pair-difference Avt of pfet_01v8_lvt measured here is about 11.5 mV um, so the input devices are w=30 l=3 (90 um2), which gives 1.97 mV sigma over 30 samples at tt (comparator bench). Each input adds about 133 fF to va, which the trim absorbs.
+
+**The preamplifier had no headroom at ss_cold.** A pfet_01v8 input needs about 0.93 V of Vsg at 15 nA, which put its source at 1.58 V with a 1.62 V supply. The input pair is lvt.
+
+**The comparator drew 33 uA when disabled at ff_hot.** An operating point solved with the latch disabled left the SR latch at its metastable point. en is now an input of the SR latch, so a disabled comparator reads "no crossing".
+
+**Minimum logic devices leaked 27 nA at ff_hot and 0.58 nA into vbp.** The logic pMOS devices are hvt, and the tail-gate pull-up is hvt and 0.8 um long. A pfet_01v8_hvt of w=0.42 l=0.5 falls in a model bin whose Dsub and Pclm go negative at ss, so 0.5 um is avoided for that device, and the kit's dlygate4sd3_1, which uses it, is not used.
+
+**Both comparators took false decisions at the end of a strobe.** In the whole converter at tt, cmp_hi and cmp_lo rose together 70 ns after a clock edge, with va near 45 mV or at cm, and the controller stopped the count early. The SR latch was set by inverters on the StrongARM outputs, and the reset edge of the StrongARM raced the falling strobe. The set and reset inputs are now NAND gates of each decision with the strobe, which close one gate delay before the latch clock starts the reset.
+
+**The first strobe one-shot drew 0.26 to 1.1 uA and its width spread 2.1 times over corners.** Slow RC edges drove crossover current in the receivers, whose thresholds moved with the corner. The one-shot now clears its ramp at once and senses it with an inverter that is current-starved by a 0.5 MOhm resistor, whose threshold follows the corner. The width is 70, 80 and 68 ns at tt, ss_cold and ff_hot (strobe bench), and 55 to 92 ns at the crossings.
+
+**The strobe width depended on the time step.** The ramp trip fell inside a 20 ns step (59 against 73 ns). The strobe bench limits the step to 1 ns.
+
+## Bias and ladder
+
+**The bias started without its start-up circuit.** During the supply ramp pbias lagged vdd through xnwide's drain capacitance, which started the core (about 45 us at ff_hot). A 1 pF MIM from pbias to vdd keeps the core gates on vdd during supply steps, so the start-up circuit is what starts the bias.
+
+**The ladder's cm took 44 us to recover from the 5 pF dump.** The first decoupling (10 pF on cm and 5 pF on each threshold) was too large against the 250 kOhm source. It is now 6.3 pF on cm and 2 pF on each threshold, and cm recovers in 25 to 37 us, well before the next auto-zero ends.
+
+## Controller
+
+**The controller drew 1.6 uW.** Every one of its 91 flops was clocked at 400 kHz. Registers that change a few times a frame now run on latch-based gated clocks, and the controller draws 0.37 uW at tt (OpenSTA on the Yosys netlist, with the activity of one conversion frame).
