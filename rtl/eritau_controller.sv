@@ -146,8 +146,10 @@ module eritau_controller (
   assign slot_next = frame_end ? 8'd0 : slot + 8'd1;
   assign search_frame = kind == TAP16 || kind == TAP128;
   assign counting = converting(kind) && !decided && slot >= FIRST_STROBE;
-  assign rise_hit = cmp_hi_fall | cmp_lo_fall;
-  assign fall_hit = cmp_hi | cmp_lo;
+  // Both window comparators set at once is no decision: the sample can't be above vthp and
+  // below vthn together, and the next strobe decides again.
+  assign rise_hit = cmp_hi_fall ^ cmp_lo_fall;
+  assign fall_hit = cmp_hi ^ cmp_lo;
   assign twice = {slot, 1'b0};
 
   // A rising-edge strobe is read from the falling-edge capture, a falling-edge strobe

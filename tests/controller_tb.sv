@@ -82,14 +82,21 @@ module controller_tb;
 
   always @(trim) if (growing && rst_n) $display("E %0t trim changed while amplifying", $time);
 
-  // clocked comparators with SR latch
+  // clocked comparators with SR latch; a glitch sets both at the next strobe
+  logic glitch = 1'b0;
   task automatic strobe(input int edge_kind);
     real v;
     v = va_now();
     $display("S %0t %0d %.9g", $time, edge_kind, v);
     #(LATCH_DELAY);
-    cmp_hi = v > THRESHOLD;
-    cmp_lo = v < -THRESHOLD;
+    if (glitch) begin
+      cmp_hi = 1'b1;
+      cmp_lo = 1'b1;
+      glitch = 1'b0;
+    end else begin
+      cmp_hi = v > THRESHOLD;
+      cmp_lo = v < -THRESHOLD;
+    end
   endtask
 
   always @(posedge clk) begin
@@ -135,6 +142,7 @@ module controller_tb;
       else if (name == "trim_in") trim_in = 4'($rtoi(value));
       else if (name == "vin_mv") vin = value * 1.0e-3;
       else if (name == "tau8_us") tau8 = value * 1.0e3;
+      else if (name == "glitch") glitch = 1'b1;
       else if (name == "end") $finish;
       else begin
         $display("E %0t unknown command %s", $time, name);

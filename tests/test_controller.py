@@ -467,6 +467,14 @@ def test_trim_override(simulator, tmp_path):
     assert all(tau == pytest.approx(tau_of(TAU, 11)) for _, _, _, tau in trace.amps)
 
 
+def test_both_comparators_at_once_is_no_decision(simulator, tmp_path):
+    commands = start_commands(vin_mv=1.0) + [(0, "trim_ovr", 1), (0, "trim_in", 8)]
+    commands.append((frame_start(RELEASE, 1) + 90 * PERIOD, "glitch", 1))
+    commands.append((frame_start(RELEASE, 3), "end", 0))
+    trace = run(simulator, commands, tmp_path)
+    assert results(trace, RELEASE, [1]) == [(1, 74)]
+
+
 def test_reset_mid_frame(simulator, tmp_path):
     middle = frame_start(RELEASE, 4) + 90 * PERIOD + 300
     release = middle + 7 * PERIOD

@@ -24,7 +24,23 @@ Eritau is a logarithmic slope ADC on SKY130 for one channel of a wearable ECG an
 
 Figures come from the schematic (with junction areas and estimated wire loads); nothing is drawn or extracted yet. Each figure names the run that made it: "sim" is `signoff sim signoff/eritau.toml BENCH --corner CORNER` in this session, "CI" is the `signoff run` of `make check`.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Status | Run |
+|---|---|---|---|---|---|---|
+| function: worst code error after the trim search, +-1 and +-80 mV | 6 counts | 167 | 14 | 152 | not met | sim function |
+| tau at the trim code | 36.8 to 43.2 us | | | | not measured yet | |
+| log conformity | 1.0 dB | | | | not measured yet | |
+| offset after auto-zero, mean and 3 sigma, 30 samples, 70 C | +-150 uV | -57 to 119 | | | met | sim offset |
+| noise, estimate from .noise and kT/C, 70 C | 80 uV | 100.3 | 98.6 | 102.4 | not met | sim noise |
+| power with the controller and the ladder, 1 mV | 4 uW | 2.46 | | | met | sim power |
+| Gm flatness over +-100 mV (worse of output held and following) | 5% | 3.9 | 6.0 | 6.5 | not met | sim ota |
+| trim range down / up | 30% each | 40.4 / 33.6 | 41.1 / 35.3 | 39.4 / 30.1 | met | sim ota |
+| auto-zero loop phase margin | 50 deg | 87.9 | 88.4 | 87.3 | met | sim loop |
+| bias start-up after a supply ramp | 100 us | 9.5 | 10.4 | 7.6 | met | sim startup |
+| OTA gain (offset budget, project's own) | 80 dB | 74.9 | 78.3 | 68.8 | not met | sim ota |
+| comparator threshold, mean and 3 sigma, 30 samples | +-9 mV | -5.5 to 6.4 | | | met | sim comparator |
+| strobe width | 50 to 100 ns | 70.5 | 80.3 | 67.5 | met | sim strobe |
+
+Power splits into 1.09 uW from the analog supply and 1.00 uW from the reference (ngspice, one conversion frame at +1 mV, code 8), and 0.37 uW for the controller, which is an OpenSTA estimate on the Yosys netlist at tt with the switching activity of one conversion frame from a gate-level Icarus run. The function figures were taken before the controller learnt to ignore both comparators deciding at once. The trim search row, the model's agreement, the logic bench and the controller's flow have no bench yet.
 
 Rows that are not met, and the parts of the specification that are not built yet, are listed in signoff/pending with their reasons. CI prints that list.
 
@@ -50,3 +66,7 @@ Rows that are not met, and the parts of the specification that are not built yet
 | flow/ | Yosys and OpenSTA scripts of the controller |
 | signoff/ | the sign-off configuration, the copied limits and the pending list |
 | doc/ | design review, design notes, controller reference |
+
+## Run time
+
+The function bench is the longest run. At ss_cold its 13 frames took about 35 minutes of one core (about 2.7 minutes a frame, with gear integration and reltol of 1e-3), measured in this session with the three corners and other runs sharing the eight cores; the plan's budget was one minute a frame. The whole of `.ci/run` takes longer than the 30 minutes aimed at; its wall time on this machine is given below.
