@@ -29,7 +29,8 @@ the result of that run on the first-cut circuits. Results name the bench and cor
      - misses offset
      - Cascoded output branches, budget line 10 vos/A.
      - ota bench prints the gain and raw offset: 74.9 dB at tt, 78.3 dB at ss_cold, 68.8 dB at ff_hot (sim),
-       short of the 80 dB of the budget; listed as a miss. The offset row is run with 30 samples at 70 C.
+       short of the 80 dB of the budget; listed as a miss. The offset bench with 30 samples at 70 C gives a
+       mean of 30.7 uV and a sigma of 29.3 uV, -57 to 119 uV at 3 sigma (sim), within 150 uV.
    * - 3
      - StrongARM inputs on va kicked 0.5 to 0.7 fC into C_A every period, 95 to 130 uV of offset.
      - misses offset
@@ -40,7 +41,9 @@ the result of that run on the first-cut circuits. Results name the bench and cor
      - Minimum-area comparator inputs gave about 20 mV threshold sigma.
      - misses function on real parts
      - Preamplifier input pair sized for 3 mV sigma or less.
-     - comparator bench with 30 mismatch samples, row comparator_threshold of the project's own.
+     - comparator bench with 30 mismatch samples, row comparator_threshold of the project's own: sigma 1.97 mV,
+       -5.5 to 6.4 mV at 3 sigma (sim, tt), with input devices of 90 um2 because the measured Avt of the lvt
+       pMOS is about 11.5 mV um.
    * - 5
      - The noise budget used xi = 1.2; for a symmetrical OTA xi is 3.2 to 4.1.
      - margin too thin

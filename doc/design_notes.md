@@ -14,6 +14,13 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 ## Benches
 
+**A whole-converter frame took 180 s of CPU.** With reltol of 1e-4 a 450 us run of the function deck took 30,878 time points (profile with rusage). reltol of 1e-3 halves the points, and the converter decks use it with gear integration. A check that the codes hold when reltol is halved has not been run yet.
+
+**The offset bench read 1.2 V of growth.** Its front-end source was written as cm plus cm, so the sample was 0.5 V. It now copies cm through a controlled source.
+
+**The post scripts could not import the measurement package.** They ran as files from the project root, so measure/ was not on the path. They run as modules (python3 -m measure.NAME).
+
+
 **The loop bench read a loop gain of 0 dB.** A 1 MH break inductor was a short against the auxiliary input's impedance at 0.01 Hz. It is now 1e15 H, with the sweep from 0.1 Hz.
 
 ## Comparator and strobe
@@ -26,7 +33,9 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **Minimum logic devices leaked 27 nA at ff_hot and 0.58 nA into vbp.** The logic pMOS devices are hvt, and the tail-gate pull-up is hvt and 0.8 um long. A pfet_01v8_hvt of w=0.42 l=0.5 falls in a model bin whose Dsub and Pclm go negative at ss, so 0.5 um is avoided for that device, and the kit's dlygate4sd3_1, which uses it, is not used.
 
-**Both comparators took false decisions at the end of a strobe.** In the whole converter at tt, cmp_hi and cmp_lo rose together 70 ns after a clock edge, with va near 45 mV or at cm, and the controller stopped the count early. The SR latch was set by inverters on the StrongARM outputs, and the reset edge of the StrongARM raced the falling strobe. The set and reset inputs are now NAND gates of each decision with the strobe, which close one gate delay before the latch clock starts the reset.
+**Both comparators took false decisions together at the end of a strobe.** In the whole converter at tt, cmp_hi and cmp_lo rose in the same instant, 70 ns after a clock edge (the end of a strobe), with va at cm or near 45 mV, and the controller stopped the count early (function bench and shorter runs of three frames with the override code). The time of the event moved with the integration settings: gear, trapezoidal with a 20 ns step limit, and reltol of 5e-4 each put it in another frame, and one three-frame run with gear had none. Gating the SR latch's set and reset inputs with the strobe did not remove it either, so that change was taken out again. The cause is not found yet. The controller now takes a strobe at which both comparators report a crossing as no decision, because the sample can't be above vthp and below vthn together, and the next strobe decides again (controller test test_both_comparators_at_once_is_no_decision).
+
+**The whole converter misreads +-1 mV.** At tt the function bench read +1 mV as sign 0, code 93 and -1 mV as sign 1, code 32, while +-80 mV read exactly 4. At ss_cold +-1 mV read 88 and 87, which with 5 at 80 mV puts tau near 47 us after the search chose code 13, and at ff_hot +1 mV read sign 0, code 79. These runs came before the controller's rule above, and the wrong sign at +1 mV is not explained by it. This is open.
 
 **The first strobe one-shot drew 0.26 to 1.1 uA and its width spread 2.1 times over corners.** Slow RC edges drove crossover current in the receivers, whose thresholds moved with the corner. The one-shot now clears its ramp at once and senses it with an inverter that is current-starved by a 0.5 MOhm resistor, whose threshold follows the corner. The width is 70, 80 and 68 ns at tt, ss_cold and ff_hot (strobe bench), and 55 to 92 ns at the crossings.
 
