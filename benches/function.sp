@@ -44,6 +44,8 @@ ctrimmed trimmed 0 2f
 .tran 0.1u 5.25m
 
 .control
+* ngspice drops trtol to 1 when XSPICE devices are present, which nearly doubles the time points
+set xtrtol=7
 run
 set wr_singlescale
 set wr_vecnames

@@ -33,6 +33,8 @@ cvalid valid 0 2f
 .tran 0.1u 830u
 
 .control
+* ngspice drops trtol to 1 when XSPICE devices are present, which nearly doubles the time points
+set xtrtol=7
 run
 * the frame after the first auto-zero frame holds the conversion
 let p_supply = v(vdd) * i(vsupply)
