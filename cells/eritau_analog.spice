@@ -6,6 +6,7 @@ xbias vdd vss vbp eritau_bias
 xladder vref vss ladder_on ladder_off cm vthp vthn tap16 tap128 eritau_ladder
 
 * switch drivers: each phase makes its own en and enb from the controller's level
+* inv_1 is enough, since each pair drives the gates of one or two switches, a few fF
 xdrst1 rst vss vss vdd vdd rst_off sky130_fd_sc_hd__inv_1
 xdrst2 rst_off vss vss vdd vdd rst_on sky130_fd_sc_hd__inv_1
 xdsmp1 smp vss vss vdd vdd smp_off sky130_fd_sc_hd__inv_1
@@ -30,6 +31,7 @@ xcore vdd vss vin tap16 tap128 cm va vbp trim3 trim2 trim1 trim0
 + rst_on rst_off smp_on smp_off sel_in_on sel_in_off sel_t16_on sel_t16_off sel_t128_on sel_t128_off az_on az_off ocm_on ocm_off amp_on amp_off eritau_core
 
 * window comparators, strobed by the one-shot and on while the ladder is
+* buf_1 on the clock and on each decision, as each drives one gate or the controller's input
 xclk clk vss vss vdd vdd clk_buf sky130_fd_sc_hd__buf_1
 xstrobe vdd vss clk_buf strobe_en strobe_both strobe eritau_strobe
 xcmphi vdd vss vbp ladder_on ladder_off va vthp strobe hi_p hi_n eritau_comparator

@@ -1,7 +1,7 @@
 .subckt eritau_core vdd vss vin tap16 tap128 cm va vbp trim3 trim2 trim1 trim0
 + rst rstb smp smpb sel_in sel_inb sel_t16 sel_t16b sel_t128 sel_t128b az azb ocm ocmb amp ampb
 
-* input select and sample
+* input select and sample, each switch an eritau_tg
 xsin vin vsel sel_in sel_inb vdd vss eritau_tg
 xs16 tap16 vsel sel_t16 sel_t16b vdd vss eritau_tg
 xs128 tap128 vsel sel_t128 sel_t128b vdd vss eritau_tg

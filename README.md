@@ -26,9 +26,9 @@ Figures come from the schematic (with junction areas and estimated wire loads); 
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Run |
 |---|---|---|---|---|---|---|
-| function: worst code error after the trim search, +-1 and +-80 mV | 6 counts | 167 | 14 | 152 | not met | sim function |
-| tau at the trim code | 36.8 to 43.2 us | 40.4 | 44.7 | 38.2 | not met | convert bench, by hand |
-| log conformity, +-2, 5, 20, 50 mV | 1.0 dB | 0.51 | 0.24 | 0.61 | met on the schematic, extracted core still to come | convert bench, by hand |
+| function: worst code error after the trim search, +-1 and +-80 mV | 6 counts | 170 | 170 | 15 | not met | CI |
+| tau at the trim code | 36.8 to 43.2 us | 40.4 | 44.7 | 38.2 | not met | CI |
+| log conformity, +-2, 5, 20, 50 mV | 1.0 dB | 0.51 | 0.24 | 0.61 | met on the schematic, extracted core still to come | CI |
 | offset after auto-zero, mean and 3 sigma, 30 samples, 70 C | +-150 uV | -57 to 119 | | | met | sim offset |
 | noise, estimate from .noise and kT/C, 70 C | 80 uV | 100.3 | 98.6 | 102.4 | not met | sim noise |
 | power with the controller and the ladder, 1 mV | 4 uW | 2.46 | | | met | sim power |
@@ -40,7 +40,7 @@ Figures come from the schematic (with junction areas and estimated wire loads); 
 | comparator threshold, mean and 3 sigma, 30 samples | +-9 mV | -5.5 to 6.4 | | | met | sim comparator |
 | strobe width | 50 to 100 ns | 70.5 | 80.3 | 67.5 | met | sim strobe |
 
-Power splits into 1.09 uW from the analog supply and 1.00 uW from the reference (ngspice, one conversion frame at +1 mV, code 8), and 0.37 uW for the controller, which is an OpenSTA estimate on the Yosys netlist at tt with the switching activity of one conversion frame from a gate-level Icarus run. The function figures were taken before the controller learnt to ignore both comparators deciding at once. The convert figures come from runs of the same command by hand through a scratch configuration. The trim search row, the model's agreement, the logic bench and the controller's flow have no bench yet.
+Power splits into 1.09 uW from the analog supply and 1.00 uW from the reference (ngspice, one conversion frame at +1 mV, code 8), and 0.37 uW for the controller, which is an OpenSTA estimate on the Yosys netlist at tt with the switching activity of one conversion frame from a gate-level Icarus run. In the function bench the start-up search chose codes 2, 10 and 8 at tt, ss_cold and ff_hot, where the convert bench's characterisation puts tau nearest 40 us at codes 9, 15 and 4. The conversions after the search follow from those wrong codes, and the search is the open fault. The trim search row, the model's agreement, the logic bench and the controller's flow have no bench yet.
 
 Rows that are not met, and the parts of the specification that are not built yet, are listed in signoff/pending with their reasons. CI prints that list.
 
@@ -69,4 +69,4 @@ Rows that are not met, and the parts of the specification that are not built yet
 
 ## Run time
 
-The function bench is the longest run. At ss_cold its 13 frames took about 35 minutes of one core (about 2.7 minutes a frame, with gear integration and reltol of 1e-3), measured in this session with the three corners and other runs sharing the eight cores; the plan's budget was one minute a frame. The whole of `.ci/run` takes longer than the 30 minutes aimed at; its wall time on this machine is given below.
+The function bench is the longest deck. In the CI run of this revision its 13 frames at ss_cold took 811 s on one core, about 62 s a frame, with gear integration, reltol of 1e-3 and xtrtol of 7 (ngspice otherwise drops trtol to 1 when XSPICE devices are present, which nearly doubles the time points). The whole of `.ci/run` took 30 minutes 36 seconds on this machine with eight cores (240 minutes of CPU), just over the 30 minutes aimed at.

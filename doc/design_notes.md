@@ -23,6 +23,8 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **The loop bench read a loop gain of 0 dB.** A 1 MH break inductor was a short against the auxiliary input's impedance at 0.01 Hz. It is now 1e15 H, with the sweep from 0.1 Hz.
 
+**Tau misses at ss_cold.** In regeneration, code 15 gives only 23.6% more Gm than code 8 at tt and bit 0 only 0.8 to 2.4%, against 35% and 5% by design (convert bench, tau against code), although the ota bench's DC trim_up is 30 to 35%. At ss_cold code 8 gives 56.6 us and code 15 only 44.7 us, against 43.2 us. The cause is not checked yet. A likely one is the gate capacitance of the long series stacks on va, which grows as slices turn on, so that tau = (C_A + C_par)/Gm moves less than Gm. This is open.
+
 ## Comparator and strobe
 
 **The plan's 3 um2 input pair gave 6.6 mV of threshold sigma.** The pair-difference Avt of pfet_01v8_lvt measured here is about 11.5 mV um, so the input devices are w=30 l=3 (90 um2), which gives 1.97 mV sigma over 30 samples at tt (comparator bench). Each input adds about 133 fF to va, which the trim absorbs.
@@ -35,7 +37,7 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **Both comparators took false decisions together at the end of a strobe.** In the whole converter at tt, cmp_hi and cmp_lo rose in the same instant, 70 ns after a clock edge (the end of a strobe), with va at cm or near 45 mV, and the controller stopped the count early (function bench and shorter runs of three frames with the override code). The time of the event moved with the integration settings: gear, trapezoidal with a 20 ns step limit, and reltol of 5e-4 each put it in another frame, and one three-frame run with gear had none. Gating the SR latch's set and reset inputs with the strobe did not remove it either, so that change was taken out again. The cause is not found yet. The controller now takes a strobe at which both comparators report a crossing as no decision, because the sample can't be above vthp and below vthn together, and the next strobe decides again (controller test test_both_comparators_at_once_is_no_decision).
 
-**The whole converter misreads +-1 mV.** At tt the function bench read +1 mV as sign 0, code 93 and -1 mV as sign 1, code 32, while +-80 mV read exactly 4. At ss_cold +-1 mV read 88 and 87, which with 5 at 80 mV puts tau near 47 us after the search chose code 13, and at ff_hot +1 mV read sign 0, code 79. These runs came before the controller's rule above, and the wrong sign at +1 mV is not explained by it. This is open.
+**The whole converter misreads +-1 mV.** At tt the function bench read +1 mV as sign 0, code 93 and -1 mV as sign 1, code 32, while +-80 mV read exactly 4. At ss_cold +-1 mV read 88 and 87, which with 5 at 80 mV puts tau near 47 us after the search chose code 13, and at ff_hot +1 mV read sign 0, code 79. These runs came before the controller's rule above. In CI, after the rule and with xtrtol set, the start-up search chose codes 2, 10 and 8 at tt, ss_cold and ff_hot, where the convert bench's characterisation of tau against the code puts 40 us at codes 9, 15 and 4, and the conversions after it saturate or miss accordingly. With the code forced (convert bench) the same converter reads +-2 to +-50 mV within 0.61 dB of the log law at every corner. The search frames, which strobe on both clock edges and count half periods, are the suspect. This is open.
 
 **The first strobe one-shot drew 0.26 to 1.1 uA and its width spread 2.1 times over corners.** Slow RC edges drove crossover current in the receivers, whose thresholds moved with the corner. The one-shot now clears its ramp at once and senses it with an inverter that is current-starved by a 0.5 MOhm resistor, whose threshold follows the corner. The width is 70, 80 and 68 ns at tt, ss_cold and ff_hot (strobe bench), and 55 to 92 ns at the crossings.
 
