@@ -27,7 +27,7 @@ xcontroller clk rst_n en trim_ovr trim_in3 trim_in0 trim_in0 trim_in0 cmp_hi cmp
 csign sign 0 2f
 cvalid valid 0 2f
 
-* gear: trapezoidal integration rings on the comparator latches at long steps
+* same integration settings as the function bench
 .options reltol=1e-3 method=gear
 .save i(vsupply) i(vref) v(vdd) v(vref_src)
 .tran 0.1u 830u

@@ -1,7 +1,7 @@
 .subckt eritau_ota vdd vss inp inn azp azn out vbp trim3 trim2 trim1 trim0
 
 * main pair slices at equal current density, so gm is linear in the code and the overdrive stays put
-* each side is w=0.42 with l = 25.2 um x 12/units (gm/id near 5 at 5 nA a unit), split into series
+* each side is w=0.42 with l = 25.2 um x 12/units (gm/id near 4 at 5 nA a unit), split into series
 * devices of 20 um or less because the kit's models stop there; wells tied to the slice's own tail
 * base pair, 12 units
 xppbase0 dr inp ppbase_1 tb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,7 +1,7 @@
 .subckt eritau_tg a b en enb vdd vss
 
-* l = 0.5 um keeps the off leakage into the 5 pF and 1.5 pF nodes near a pA at ff and 70 C,
-* while 60 kOhm or less on still settles 5 pF within a sample phase
+* l = 0.5 um to cut the off leakage into the 5 pF and 1.5 pF nodes against a minimum switch;
+* the on resistance still settles 5 pF within the 17.5 us sample phase
 xn a en b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp a enb b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

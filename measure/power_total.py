@@ -6,6 +6,8 @@ import sys
 from pathlib import Path
 
 CONTROLLER_REPORT = Path("build/rtl/controller_power.log")
+# the ladder alone draws about 1 uW from vref and the bias over 0.2 uW from vdd
+LEAST_UW = 0.1
 
 
 def figure(text, name, where):
@@ -23,6 +25,8 @@ def main():
     supply = figure(log.read_text(), "supply_uw", log)
     reference = figure(log.read_text(), "reference_uw", log)
     controller = figure(CONTROLLER_REPORT.read_text(), "controller_uw", CONTROLLER_REPORT)
+    if supply < LEAST_UW or reference < LEAST_UW:
+        raise ValueError(f"supply {supply} uW and reference {reference} uW: a converter that draws nothing did not run")
     print(f"controller_uw = {controller:.4g}")
     print(f"power_uw = {supply + reference + controller:.4g}")
 

@@ -144,3 +144,15 @@ def test_power_total_adds_the_three_parts(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(power_total, "CONTROLLER_REPORT", report)
     power_total.main()
     assert "power_uw = 2.5" in capsys.readouterr().out
+
+
+def test_power_of_a_dead_converter_fails(tmp_path, monkeypatch):
+    from measure import power_total
+    report = tmp_path / "controller_power.log"
+    report.write_text("controller_uw = 0.5\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(power_total, "CONTROLLER_REPORT", report)
+    for supply, reference in ((0.0, 1.0), (1.0, 0.0)):
+        (tmp_path / "run.log").write_text(f"supply_uw = {supply}\nreference_uw = {reference}\n")
+        with pytest.raises(ValueError):
+            power_total.main()

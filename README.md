@@ -31,7 +31,7 @@ Figures come from the schematic (with junction areas and estimated wire loads); 
 | log conformity, +-2, 5, 20, 50 mV | 1.0 dB | 0.51 | 0.24 | 0.61 | met on the schematic, extracted core still to come | CI |
 | offset after auto-zero, mean and 3 sigma, 30 samples, 70 C | +-150 uV | -57 to 119 | | | met | sim offset |
 | noise, estimate from .noise and kT/C, 70 C | 80 uV | 100.3 | 98.6 | 102.4 | not met | sim noise |
-| power with the controller and the ladder, 1 mV | 4 uW | 2.46 | | | met | sim power |
+| power with the controller and the ladder, 1 mV | 4 uW | 2.52 | | | met | CI |
 | Gm flatness over +-100 mV (worse of output held and following) | 5% | 3.9 | 6.0 | 6.5 | not met | sim ota |
 | trim range down / up | 30% each | 40.4 / 33.6 | 41.1 / 35.3 | 39.4 / 30.1 | met | sim ota |
 | auto-zero loop phase margin | 50 deg | 87.9 | 88.4 | 87.3 | met | sim loop |
@@ -40,7 +40,7 @@ Figures come from the schematic (with junction areas and estimated wire loads); 
 | comparator threshold, mean and 3 sigma, 30 samples | +-9 mV | -5.5 to 6.4 | | | met | sim comparator |
 | strobe width | 50 to 100 ns | 70.5 | 80.3 | 67.5 | met | sim strobe |
 
-Power splits into 1.09 uW from the analog supply and 1.00 uW from the reference (ngspice, one conversion frame at +1 mV, code 8), and 0.37 uW for the controller, which is an OpenSTA estimate on the Yosys netlist at tt with the switching activity of one conversion frame from a gate-level Icarus run. In the function bench the start-up search chose codes 2, 10 and 8 at tt, ss_cold and ff_hot, where the convert bench's characterisation puts tau nearest 40 us at codes 9, 15 and 4. The conversions after the search follow from those wrong codes, and the search is the open fault. The trim search row, the model's agreement, the logic bench and the controller's flow have no bench yet.
+Power splits into 1.15 uW from the analog supply and 1.00 uW from the reference (ngspice, one conversion frame at +1 mV, code 8), and 0.37 uW for the controller, which is an OpenSTA estimate on the Yosys netlist at tt with the switching activity of one conversion frame from a gate-level Icarus run. In the function bench the start-up search chose codes 2, 10 and 8 at tt, ss_cold and ff_hot, where the convert bench's characterisation puts tau nearest 40 us at codes 9, 15 and 4. The conversions after the search follow from those wrong codes, and the search is the open fault. The trim search row, the model's agreement, the logic bench and the controller's flow have no bench yet.
 
 Rows that are not met, and the parts of the specification that are not built yet, are listed in signoff/pending with their reasons. CI prints that list.
 
