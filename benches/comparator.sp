@@ -25,14 +25,14 @@ vstb stb_ctl 0 pulse({vdd} 0 1u 2n 2n {width} {period})
 xstb stb_ctl 0 0 vdd vdd strobe sky130_fd_sc_hd__inv_1
 
 * inp through 100 kOhm onto a 5 pF sampling capacitor, probed for kickback
-* ramp up and down around 0.6 V, then around 0.4 V, 0.2 mV per strobe
-vinp inp_src 0 ac 1 pwl(0 0.585 20u 0.585 395u 0.615 405u 0.615 780u 0.585 781u 0.385 800u 0.385 1175u 0.415 1185u 0.415 1560u 0.385)
+* ramp up and down around 0.6 V, then around 0.4 V, 0.4 mV per strobe over +-10 mV
+vinp inp_src 0 ac 1 pwl(0 0.59 20u 0.59 145u 0.61 155u 0.61 280u 0.59 281u 0.39 300u 0.39 425u 0.41 435u 0.41 560u 0.39)
 rinp inp_src va 100k
 xca va 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 vsense va inp 0
 
 * inn as a decoupled ladder tap
-vinn inn_src 0 pwl(0 0.6 780u 0.6 781u 0.4)
+vinn inn_src 0 pwl(0 0.6 280u 0.6 281u 0.4)
 rinn inn_src inn 100k
 xcinn inn 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
@@ -43,18 +43,20 @@ xloadp outp 0 0 vdd vdd outp_load sky130_fd_sc_hd__inv_1
 xloadn outn 0 0 vdd vdd outn_load sky130_fd_sc_hd__inv_1
 
 * gear, since trapezoidal ringing on the sampling capacitor garbles the kickback integral
-.option method=gear
+* the 0.1 us step limit of the converter benches: with steps of 0.5 us between strobes the trips
+* moved by several strobes
+.option method=gear klu
 
 .control
 save v(vdd_cmp) v(inp) v(inn) v(xdut.pre_p) v(xdut.pre_n) v(outp) v(outn) v(strobe) i(vsense) i(vdd_cmp)
-tran 10n 1562u 0 20n
+tran 0.1u 562u
 let half = v(vdd_cmp)[0]/2
 
 * threshold from the trips on each ramp
 meas tran t_up_hi when v(outp)=$&half rise=1 td=20u
-meas tran t_down_hi when v(outp)=$&half fall=1 td=400u
-meas tran t_up_lo when v(outp)=$&half rise=1 td=800u
-meas tran t_down_lo when v(outp)=$&half fall=1 td=1180u
+meas tran t_down_hi when v(outp)=$&half fall=1 td=150u
+meas tran t_up_lo when v(outp)=$&half rise=1 td=300u
+meas tran t_down_lo when v(outp)=$&half fall=1 td=430u
 meas tran inp_up_hi find v(inp) at=$&t_up_hi
 meas tran inn_up_hi find v(inn) at=$&t_up_hi
 meas tran inp_down_hi find v(inp) at=$&t_down_hi
@@ -78,15 +80,15 @@ let threshold_lo = (inp_up_lo + inp_down_lo)/2
 * polarity, well below and well above the threshold
 meas tran outp_below find v(outp) at=19u
 meas tran outn_below find v(outn) at=19u
-meas tran outp_above find v(outp) at=404u
-meas tran outn_above find v(outn) at=404u
+meas tran outp_above find v(outp) at=154u
+meas tran outn_above find v(outn) at=154u
 let polarity = (outp_below lt half) and (outn_below gt half) and (outp_above gt half) and (outn_above lt half)
 
-* kickback of one strobe with the decision low (13.5 us) and high (401 us)
+* kickback of one strobe with the decision low (13.5 us) and high (151 us)
 meas tran kick_low integ i(vsense) from=13.48u to=13.57u
 meas tran kick_low_period integ i(vsense) from=13.48u to=15.98u
-meas tran kick_high integ i(vsense) from=400.98u to=401.07u
-meas tran kick_high_period integ i(vsense) from=400.98u to=403.48u
+meas tran kick_high integ i(vsense) from=150.98u to=151.07u
+meas tran kick_high_period integ i(vsense) from=150.98u to=153.48u
 let kick = (abs(kick_low) + abs(kick_high) + abs(abs(kick_low) - abs(kick_high)))/2*1e15
 let kick_net = (abs(kick_low_period) + abs(kick_high_period) + abs(abs(kick_low_period) - abs(kick_high_period)))/2*1e15
 let kick_low = kick_low*1e15
@@ -111,6 +113,7 @@ echo "cmp_current_na = $&current"
 
 * decisions at 1 mV either side of each threshold, in a strobe of the shortest width
 * one strobe every 25 us, because the preamplifier settles with a time constant of about 2 us
+* the output latch moves the outputs at the end of the 50 ns strobe, not before
 let hi_plus = threshold_hi + 10m
 let hi_above = threshold_hi + 1m
 let hi_below = threshold_hi - 1m
@@ -123,7 +126,7 @@ alter @vinn[pwl] = [ 0 0.6 56u 0.6 56.01u 0.4 ]
 let high = half*2
 set strobe_level = $&high
 alter @vstb[pulse] = [ $strobe_level 0 5u 2n 2n 50n 25u ]
-tran 1n 132u 0 20n
+tran 0.1u 132u
 let half = v(vdd_cmp)[0]/2
 meas tran strobe_fall_hi when v(strobe)=$&half rise=2
 meas tran strobe_rise_hi when v(strobe)=$&half rise=3
@@ -143,7 +146,7 @@ let delay = (delay_hi + delay_lo + abs(delay_hi - delay_lo))/2
 let first_hi = (delay_fall_hi + delay_rise_hi - abs(delay_fall_hi - delay_rise_hi))/2
 let first_lo = (delay_fall_lo + delay_rise_lo - abs(delay_fall_lo - delay_rise_lo))/2
 let first = (first_hi + first_lo - abs(first_hi - first_lo))/2
-let small_ok = (first gt 0) and (delay lt 50)
+let small_ok = (first gt 50) and (delay lt 70)
 echo "cmp_delay_rise_ns = $&delay_rise_hi"
 echo "cmp_delay_fall_ns = $&delay_fall_hi"
 echo "cmp_delay_ns = $&delay"

@@ -21,7 +21,8 @@ NOMINAL_TAU = 40e-6
 APPLIED = (2e-3, -5e-3, 20e-3, -50e-3, -2e-3, 5e-3, -20e-3, 50e-3)
 # reset is released at 10 us, and frame 0 starts at the third rising clock edge after it
 FRAME_ZERO = 16.25e-6
-FRAMES_STEP = "0.25u"
+# the step limit of the function bench: with 0.25 us the comparators gave false pulses at ff_hot
+FRAMES_STEP = "0.1u"
 FAILURE = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|error:|simulation\(s\) aborted|timestep too small|"
                      r"unable to open|no such command|undefined parameter|too (few|many) parameters|"
                      r"is not a valid .* line", re.I | re.M)

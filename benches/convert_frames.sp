@@ -41,6 +41,9 @@ csign sign 0 2f
 cvalid valid 0 2f
 ctrimmed trimmed 0 2f
 
+* the function bench's settings, which the decision bench holds against a 50 ps step
+.options reltol=1e-3 method=gear klu
+
 .control
 * ngspice cuts trtol from 7 to 1 once an XSPICE device is present, which more than doubles the time
 * points at every clock edge. The bridges drive only gates, so the analog default is restored

@@ -73,6 +73,8 @@ vstrobe strobe 0 0
 xcmphi vdd 0 vbp ladder_on ladder_off va vthp strobe hi_p hi_n eritau_comparator
 xcmplo vdd 0 vbp ladder_on ladder_off vthn va strobe lo_p lo_n eritau_comparator
 
+.options klu
+
 .control
 save v(va) v(cm)
 set wr_singlescale

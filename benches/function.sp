@@ -38,9 +38,8 @@ ctrimmed trimmed 0 2f
 
 .save v(valid) v(sign) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(trimmed)
 + v(trim3) v(trim2) v(trim1) v(trim0) v(smp) v(vin) v(cm) v(xanalog.va)
-* reltol of 1e-3 takes a frame from 180 s to 75 s of CPU. Gear integration because false decisions
-* of both comparators at once came more often with trapezoidal integration in shorter runs
-.options reltol=1e-3 method=gear
+* reltol of 1e-3 takes a frame from 180 s to 75 s of CPU, and KLU a further third
+.options reltol=1e-3 method=gear klu
 .tran 0.1u 5.25m
 
 .control

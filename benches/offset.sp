@@ -2,7 +2,6 @@ eritau offset: one frame with the input at cm, code 8, from the auto-zeroed stat
 .include ../cells/eritau_analog.spice
 .include ../cells/eritau_core.spice
 
-.param strobe_level = 1
 vdd vdd 0 {vdd}
 vref vref_src 0 {vref}
 rref vref_src vref 1k
@@ -13,14 +12,16 @@ rclk clk_src clk 1k
 efront front 0 cm 0 1
 rfront front vin 10k
 
-* one frame from clock 2 on: auto-zero, park, sample, amplify; edges as the controller makes them
-vrst rst 0 pwl(0 {vdd} 137.5u {vdd} 137.501u 0)
-vaz az 0 pwl(0 {vdd} 135u {vdd} 135.001u 0)
-vocm ocm 0 pwl(0 0 136.25u 0 136.251u {vdd} 155u {vdd} 155.001u 0)
-vsmp smp 0 pwl(0 0 138.75u 0 138.751u {vdd} 155u {vdd} 155.001u 0)
-vselin sel_in 0 pwl(0 0 138.75u 0 138.751u {vdd} 155u {vdd} 155.001u 0)
-vamp amp 0 pwl(0 0 156.25u 0 156.251u {vdd})
-vstrobe strobe_en 0 pwl(0 0 156.25u 0 156.251u {vdd * strobe_level})
+* the last 15 us of auto-zero, then park, sample and amplify, with the controller's edges
+* the operating point is the settled auto-zero, and starting at clock 2 instead moved vos by under
+* 0.01 uV (tt, 70 C)
+vrst rst 0 pwl(0 {vdd} 17.5u {vdd} 17.501u 0)
+vaz az 0 pwl(0 {vdd} 15u {vdd} 15.001u 0)
+vocm ocm 0 pwl(0 0 16.25u 0 16.251u {vdd} 35u {vdd} 35.001u 0)
+vsmp smp 0 pwl(0 0 18.75u 0 18.751u {vdd} 35u {vdd} 35.001u 0)
+vselin sel_in 0 pwl(0 0 18.75u 0 18.751u {vdd} 35u {vdd} 35.001u 0)
+vamp amp 0 pwl(0 0 36.25u 0 36.251u {vdd})
+vstrobe strobe_en 0 pwl(0 0 36.25u 0 36.251u {vdd})
 vladder ladder_en 0 {vdd}
 vidle idle 0 0
 vcode trim3 0 {vdd}
@@ -31,28 +32,19 @@ chi cmp_hi 0 2f
 clo cmp_lo 0 2f
 
 .save v(xanalog.va) v(cm) v(xanalog.xcore.vaz)
-.tran 0.1u 395u
+* reltol of 1e-3 moved vos by 0.9 uV against 1e-4 (tt, 70 C) and halves the time
+.options reltol=1e-3 method=gear klu
+.tran 0.1u 275u
 
 .control
 run
 let grow = v(xanalog.va) - v(cm)
-meas tran early find grow at=256.25u
-meas tran late find grow at=386.25u
-meas tran cm_at_az find v(cm) at=134u
+meas tran early find grow at=136.25u
+meas tran late find grow at=266.25u
+meas tran cm_at_az find v(cm) at=14u
 let same_sign = early * late gt 0
 let tau_us = 130 / ln(abs(late / early))
-let vos_strobed_uv = 1e6 * early * exp(-100 / tau_us)
-print same_sign tau_us vos_strobed_uv cm_at_az
-
-alterparam strobe_level = 0
-reset
-run
-let grow = v(xanalog.va) - v(cm)
-meas tran early_quiet find grow at=256.25u
-meas tran late_quiet find grow at=386.25u
-let tau_quiet_us = 130 / ln(abs(late_quiet / early_quiet))
-let vos_quiet_uv = 1e6 * early_quiet * exp(-100 / tau_quiet_us)
-let vos_uv = tran1.vos_strobed_uv
-print vos_quiet_uv vos_uv
+let vos_uv = 1e6 * early * exp(-100 / tau_us)
+print same_sign tau_us vos_uv cm_at_az
 .endc
 .end

@@ -28,7 +28,7 @@ csign sign 0 2f
 cvalid valid 0 2f
 
 * same integration settings as the function bench
-.options reltol=1e-3 method=gear
+.options reltol=1e-3 method=gear klu
 .save i(vsupply) i(vref) v(vdd) v(vref_src)
 .tran 0.1u 830u
 

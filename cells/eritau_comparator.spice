@@ -47,22 +47,29 @@ xclk_a latch_clock strobe vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0
 xclk_b latch_clock en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xclk_c latch_clock strobe clock_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xclk_d clock_mid en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xclkb_p latch_clock_b latch_clock vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xclkb_n latch_clock_b latch_clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * strongarm latch, pmos inputs on the low preamplifier outputs
 xlatch_tail latch_tail latch_clock vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 2 um2 each, so the latch adds under 1 mV after the preamplifier gain
 xlatch_inp drain_p pre_p latch_tail vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlatch_inn drain_n pre_n latch_tail vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* regenerating pair, small to keep the switched charge low
-xlatch_pp decide_p decide_n drain_p vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xlatch_pn decide_n decide_p drain_n vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xlatch_np decide_p decide_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlatch_nn decide_n decide_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* regenerating pair, 1 um2 a device: with 35 fF on the decide nodes their mismatch, not the input
+* pair's, set the threshold when they were of minimum size
+xlatch_pp decide_p decide_n drain_p vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlatch_pn decide_n decide_p drain_n vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlatch_np decide_p decide_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlatch_nn decide_n decide_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * reset to vss, minimum size
 xreset_dp drain_p latch_clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xreset_dn drain_n latch_clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xreset_p decide_p latch_clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xreset_n decide_n latch_clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 35 fF on each decide node, so the latch regenerates over about a nanosecond and its charge is
+* large enough for the simulator's truncation error to follow the decision at the benches' step
+xcdecide_p decide_p vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xcdecide_n decide_n vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * set and reset inputs, active low, minimum size and equal loads on both sides
 xset_p set_b decide_p vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -83,15 +90,36 @@ xqb_pc hold_b en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=
 xqb_na hold_b reset_b qb_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xqb_nb qb_mid hold qb_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xqb_nc qb_low en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 35 fF on each side, so the held decision survives the reset at the end of a strobe even when
+* the simulator takes that reset in one step of several nanoseconds
+xchold hold vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xchold_b hold_b vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+* output latch, transparent while latch_clock is high (strobe low)
+* the outputs move only at the end of a strobe, so a clock edge always reads the strobe before it
+* clocked inverters, so that hold sees only gates and the output latch cannot disturb the sr latch
+xol_ip1 ol_p1 hold vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xol_ip2 shown_b latch_clock_b ol_p1 vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xol_in2 shown_b latch_clock ol_n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xol_in1 ol_n1 hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xol_fp shown shown_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xol_fn shown shown_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xol_kp1 ol_p2 shown vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xol_kp2 shown_b latch_clock ol_p2 vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xol_kn2 shown_b latch_clock_b ol_n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xol_kn1 ol_n2 shown vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 35 fF on both sides of the keeper loop, for the same reason as on hold
+xcshown shown vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xcshown_b shown_b vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * outputs, both low while disabled
 * nor gates of kit-like strength to drive the wire to the controller
 xoutp_pa outp_mid enb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xoutp_pb outp hold_b outp_mid vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xoutp_na outp hold_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoutp_pb outp shown_b outp_mid vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xoutp_na outp shown_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoutp_nb outp enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoutn_pa outn_mid enb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xoutn_pb outn hold outn_mid vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xoutn_na outn hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoutn_pb outn shown outn_mid vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xoutn_na outn shown vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoutn_nb outn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends

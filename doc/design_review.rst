@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before design by three reviewers who took no part in it, working from the specification
 and the plan by hand calculation. Their nine faults were fixed in the plan. A second reading of the plan and the
-specification raised five more cases, numbered R1 to R5 below. Each case has the test or run that covers it, and
-the result of that run on the first-cut circuits. Results name the bench and corner; "sim" runs were made with
-``signoff sim`` and "CI" results come from ``make check``.
+specification raised five more cases, numbered R1 to R5 below. A review of the first-cut circuits and of the
+revised plan added cases 10 to 20. Each case has the test or run that covers it, and the result of that run.
+Results name the bench and corner; "sim" runs were made with ``signoff sim`` and "CI" results come from
+``make check``. Cases 11 to 19 have no fix in the circuits yet, and their rows say so.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +103,66 @@ the result of that run on the first-cut circuits. Results name the bench and cor
      - misses conformity
      - Convert instantiates the extracted core at every corner.
      - Not built yet: the core has no layout. The conformity row stays open until that run exists.
+   * - 10
+     - The StrongARM's decisions depended on the simulator's step: 1010101010 at the function bench's settings
+       against 1111111111 with a 50 ps step for a steady 2 mV overdrive, so the start-up search chose the wrong
+       code at every corner.
+     - breaks function
+     - 35 fF on the decide nodes and on both sides of the SR latch and of the output latch's keeper, so the
+       truncation error follows each decision (cause in the design notes).
+     - decision bench, row comparator_step of the project's own: @DECISION@. function bench: @FUNCTION@.
+   * - 11
+     - The slices are scaled by length, so the gate area on va grows with the code and tau falls by 23.6% where Gm
+       rises by 35%.
+     - misses tau
+     - Drain-steering slices that stay on at every code (plan).
+     - Not built yet. The tau row stays listed.
+   * - 12
+     - tau at code 8 runs from 33 to 57 us over the corners, beyond the trim's reach at ss_cold.
+     - misses tau
+     - Trim of +50% and -30% measured on tau, or a bias that narrows the spread (plan).
+     - Not built yet. The tau row stays listed.
+   * - 13
+     - The auxiliary tail is fixed, so Gm/gm_aux is 13.5 at code 15 and the output must reach its floor during
+       auto-zero for a 3-sigma part.
+     - margin too thin
+     - Auxiliary tail sliced on the trim bits (plan).
+     - Not built yet; the offset bench at ss_cold with mismatch is listed.
+   * - 14
+     - xi is 6.8, so the noise estimate is 100 uV against 80.
+     - misses noise
+     - Lower mirror gm/Id, smaller B, larger C_AZ and C_cm (plan).
+     - Not built yet. The noise row stays listed.
+   * - 15
+     - The convert bench characterises tau on the core alone, without the comparators on va.
+     - misses tau
+     - Characterise on eritau_analog with the comparators strobing (plan).
+     - Not built yet: convert_tau still holds the strobes low, with both comparators loading va.
+   * - 16
+     - After a standby with vaz 0.5 V off, the warm-up leaves about 1 mV of offset in the first valid frames.
+     - breaks function
+     - Warm-up long enough for the C_AZ chosen (plan).
+     - Not built yet; the standby variant of the function bench is listed.
+   * - 17
+     - az closing onto the parked output pulls vaz by C_out/C_AZ of 10 vos each frame, and the offset bench does
+       not see the build-up.
+     - misses offset
+     - Small C_out, offset measured in the repeating state (plan).
+     - Not built yet; listed as offset_repeating_state.
+   * - 18
+     - xi of 4 is out of reach at this output floor and power.
+     - misses noise
+     - The lowest xi the floor and 4 uW allow, with the analysis recorded (plan).
+     - Not built yet. The noise row stays listed.
+   * - 19
+     - Slicing the auxiliary tail alone does not keep gm_aux at Gm/10.
+     - misses offset
+     - Auxiliary pair sliced like the main pair on trim3 and trim2 (plan).
+     - Not built yet, as case 13.
+   * - 20
+     - In the search frames a decision read half a period after its strobe is read at the edge that fires the
+       next strobe, and the new decision reached cmp_hi within a few ns of that edge.
+     - margin too thin
+     - Output latch, transparent while the strobe is low, so the outputs move only at the end of a strobe.
+     - decision bench prints the delay from a clock edge to an output change: @DELAY@. The flow's input delays
+       come with the flow, which is not built yet.

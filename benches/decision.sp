@@ -1,0 +1,138 @@
+eritau decision: comparator decisions at the converter benches' settings against a 50 ps step
+.include ../cells/eritau_comparator.spice
+.include ../cells/eritau_strobe.spice
+.include ../cells/eritau_ladder.spice
+.include ../cells/eritau_bias.spice
+
+.param delta = 0
+.param jump = 0
+
+vdd vdd 0 {vdd}
+vref vref_src 0 {vref}
+rref vref_src vref 1k
+
+* 400 kHz clock with 5 ns edges through the pad, buffered as in eritau_analog
+* edges at 1 us + k 1.25 us, so the strobes come on both edges
+vclk clk_src 0 pulse(0 {vdd} 1u 5n 5n 1.245u 2.5u)
+rclk clk_src clk 1k
+xclk clk 0 0 vdd vdd clk_buf sky130_fd_sc_hd__buf_1
+
+* strobe_en, strobe_both and the ladder enable through kit inverters, as from the controller
+venable enable_request 0 {vdd}
+xenb enable_request 0 0 vdd vdd enable_b sky130_fd_sc_hd__inv_1
+xen enable_b 0 0 vdd vdd enable sky130_fd_sc_hd__inv_1
+xstrobe vdd 0 clk_buf enable enable strobe eritau_strobe
+
+xbias vdd 0 vbp eritau_bias
+xladder vref 0 enable enable_b cm vthp vthn tap16 tap128 eritau_ladder
+cwvthp vthp 0 20f
+cwvthn vthn 0 20f
+
+* each comparator sees its own held input: delta above vthp for the high one, delta below vthn
+* for the low one, both through 100 kOhm onto 5 pF; jump moves both between the first two strobes
+ehigh high_src 0 vthp 0 1
+vhigh high_in high_src pwl(0 {delta} 1.6u {delta} 1.61u {delta + jump})
+rhigh high_in va_high 100k
+xcahigh va_high 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+elow low_src 0 vthn 0 1
+vlow low_src low_in pwl(0 {delta} 1.6u {delta} 1.61u {delta + jump})
+rlow low_in va_low 100k
+xcalow va_low 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+xhigh vdd 0 vbp enable enable_b va_high vthp strobe hi_p hi_n eritau_comparator
+xlow vdd 0 vbp enable enable_b vthn va_low strobe lo_p lo_n eritau_comparator
+xbhi hi_p 0 0 vdd vdd cmp_hi sky130_fd_sc_hd__buf_1
+xblo lo_p 0 0 vdd vdd cmp_lo sky130_fd_sc_hd__buf_1
+xloadhi cmp_hi 0 0 vdd vdd load_hi sky130_fd_sc_hd__inv_1
+xloadlo cmp_lo 0 0 vdd vdd load_lo sky130_fd_sc_hd__inv_1
+
+* breakpoints that hold the reference run's step to 50 ps while a strobe and its latch act
+vstep step 0 pwl(0 0 1 0)
+rstep step 0 1meg
+
+* the converter benches' settings
+.options reltol=1e-3 method=gear klu
+
+.control
+save v(cmp_hi) v(cmp_lo) v(clk)
+* vectors made before the first analysis live in the constant plot and outlast each run
+let half = 0
+let differ = 0
+let wrong = 0
+let strobes = 4
+let windows = 1800
+let coarse_hi = vector(strobes)
+let coarse_lo = vector(strobes)
+
+* 50 ps breakpoints over 90 ns from each of the four clock edges
+let index = vector(2 * windows * strobes)
+let point = floor(index / 2)
+let window = floor(point / windows)
+let fine = (1 - index % 2) * (1u + window * 1.25u + (point - window * windows) * 50p)
+
+let deltas = vector(6)
+let deltas[0] = 0.5m
+let deltas[1] = -0.5m
+let deltas[2] = 2m
+let deltas[3] = -2m
+let deltas[4] = 20m
+let deltas[5] = -20m
+let count = 0
+while count lt length(deltas)
+  let value = deltas[count]
+  alterparam delta = $&value
+  reset
+  tran 0.1u 5.8u
+  let half = vecmax(v(clk)) / 2
+  let k = 0
+  while k lt strobes
+    let at = 2u + k * 1.25u
+    meas tran level_hi find v(cmp_hi) at=$&at
+    meas tran level_lo find v(cmp_lo) at=$&at
+    let coarse_hi[k] = level_hi gt half
+    let coarse_lo[k] = level_lo gt half
+    let k = k + 1
+  end
+  alter @vstep[pwl] = fine
+  tran 0.1u 5.8u
+  let k = 0
+  while k lt strobes
+    let at = 2u + k * 1.25u
+    meas tran level_hi find v(cmp_hi) at=$&at
+    meas tran level_lo find v(cmp_lo) at=$&at
+    let fine_hi = level_hi gt half
+    let fine_lo = level_lo gt half
+    let step_hi = coarse_hi[k]
+    let step_lo = coarse_lo[k]
+    let differ = differ + (fine_hi ne step_hi) + (fine_lo ne step_lo)
+    let wrong = wrong + (fine_hi ne (value gt 0)) + (fine_lo ne (value gt 0))
+    let millivolts = value * 1000
+    echo "strobe $&k at $&millivolts mV, high and low: $&step_hi $&step_lo at the benches' step, $&fine_hi $&fine_lo at 50 ps"
+    let k = k + 1
+  end
+  let count = count + 1
+end
+
+* delay from a clock edge to the outputs, both inputs moving from 2 mV short to 2 mV past
+* the preamplifier takes a few strobes to follow, so the edge is the last one before the change
+alterparam delta = -2m
+alterparam jump = 4m
+reset
+alter @vstep[pwl] = fine
+tran 0.1u 5.8u
+meas tran change_hi when v(cmp_hi)=$&half rise=1 td=1.6u
+meas tran change_lo when v(cmp_lo)=$&half rise=1 td=1.6u
+let before_hi = change_hi - 1.25u
+let before_lo = change_lo - 1.25u
+meas tran edge_hi when v(clk)=$&half cross=1 td=$&before_hi
+meas tran edge_lo when v(clk)=$&half cross=1 td=$&before_lo
+let delay_hi = (change_hi - edge_hi) * 1e9
+let delay_lo = (change_lo - edge_lo) * 1e9
+
+echo "decisions = 48"
+echo "decisions_differ = $&differ"
+echo "decisions_off_sign = $&wrong"
+echo "cmp_output_delay_hi_ns = $&delay_hi"
+echo "cmp_output_delay_lo_ns = $&delay_lo"
+.endc
+.end

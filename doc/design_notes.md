@@ -35,9 +35,11 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **Minimum logic devices leaked 27 nA at ff_hot and 0.58 nA into vbp.** The logic pMOS devices are hvt, and the tail-gate pull-up is hvt and 0.8 um long. A pfet_01v8_hvt of w=0.42 l=0.5 falls in a model bin whose Dsub and Pclm go negative at ss, so 0.5 um is avoided for that device, and the kit's dlygate4sd3_1, which uses it, is not used.
 
-**Both comparators took false decisions together at the end of a strobe.** In the whole converter at tt, cmp_hi and cmp_lo rose in the same instant, 70 ns after a clock edge (the end of a strobe), with va at cm or near 45 mV, and the controller stopped the count early (function bench and shorter runs of three frames with the override code). The time of the event moved with the integration settings: gear, trapezoidal with a 20 ns step limit, and reltol of 5e-4 each put it in another frame, and one three-frame run with gear had none. Gating the SR latch's set and reset inputs with the strobe did not remove it either, so that change was taken out again. The cause is not found yet. The controller now takes a strobe at which both comparators report a crossing as no decision, because the sample can't be above vthp and below vthn together, and the next strobe decides again (controller test test_both_comparators_at_once_is_no_decision).
+**Comparator decisions depended on the time step.** With va held 2 mV above vthp and the real one-shot strobing both edges, the first-cut comparator decided 1010101010 at the function bench's settings and 1111111111 with the step held to 50 ps. Two mechanisms were found by saving the latch nodes at both settings. ngspice's charge tolerance (chgtol, 10 fC by default) is larger than every charge in the latch, so the truncation error of its small devices never limits the step. The StrongARM's regeneration and the reset at the end of a strobe were each taken in one step of 3 to 5 ns, and Newton settled the decide nodes, the SR latch and any keeper on either side. At ss_cold the SR latch lost its decision in a single 4.7 ns step across the end of a strobe, which is the false decision of both comparators at once that the first cut saw 70 ns after a clock edge. A slower latch alone did not cure it. Tails of l = 2 to 8 um with cross-coupled pairs of l = 1 to 2 um still gave alternating decisions at +-0.3 to +-0.5 mV at one corner or another, because the truncation error follows the slower waveform and the steps grow with it. chgtol of 0.1 fC cured it (no decision of 288 differed from the expected one at +-0.1 to +-2 mV, three corners), but it raised the points of a converter frame 2.5 times, which the CI time cannot carry. The fix is in the circuit. Each decide node and each side of the SR latch carries 35 fF of MIM, so that their charge is above chgtol and the latch regenerates over about a nanosecond, and the output latch is dynamic, a clocked inverter onto 35 fF with no keeper, so it has no second state to fall into at a strobe edge. The decision bench holds the result at the converter benches' own settings against a 50 ps step.
 
-**The whole converter misreads +-1 mV.** At tt the function bench read +1 mV as sign 0, code 93 and -1 mV as sign 1, code 32, while +-80 mV read exactly 4. At ss_cold +-1 mV read 88 and 87, which with 5 at 80 mV puts tau near 47 us after the search chose code 13, and at ff_hot +1 mV read sign 0, code 79. These runs came before the controller's rule above. In CI, after the rule and with xtrtol set, the start-up search chose codes 2, 10 and 8 at tt, ss_cold and ff_hot, where the convert bench's characterisation of tau against the code puts 40 us at codes 9, 15 and 4, and the conversions after it saturate or miss accordingly. With the code forced (convert bench) the same converter reads +-2 to +-50 mV within 0.61 dB of the log law at every corner. The search frames, which strobe on both clock edges and count half periods, are the suspect. This is open.
+**A keeper in the output latch flipped at the start of a strobe.** The first output latch was a clocked inverter with a clocked keeper. In the search frames at tt its output rose at the start of a strobe, with hold low, and fell again at the end, which read as a crossing 36 us into a tap128 frame whose sample was still 19 mV (three frames saved with the comparator nodes). The same coarse step as above took the clock edge, and the keeper loop settled in its other state. The keeper was replaced by 35 fF on the latched node, which holds for the 50 to 100 ns of a strobe.
+
+**The comparator bench read wrong trips with steps of 0.5 us.** With the ramps' step limit raised from 20 ns to 0.5 us to save time, the hysteresis read -8.6 mV in one sample and the 1 mV decisions failed in 11 of 30. With 0.1 us, the step limit of the converter benches, the figures agree with 20 ns (0.80 mV offset and 0.98 mV hysteresis in sample 1 at both).
 
 **The first strobe one-shot drew 0.26 to 1.1 uA and its width spread 2.1 times over corners.** Slow RC edges drove crossover current in the receivers, whose thresholds moved with the corner. The one-shot now clears its ramp at once and senses it with an inverter that is current-starved by a 0.5 MOhm resistor, whose threshold follows the corner. The width is 70, 80 and 68 ns at tt, ss_cold and ff_hot (strobe bench), and 55 to 92 ns at the crossings.
 
