@@ -27,8 +27,8 @@ xcontroller clk rst_n en trim_ovr trim_in3 trim_in0 trim_in0 trim_in0 cmp_hi cmp
 csign sign 0 2f
 cvalid valid 0 2f
 
-* same integration settings as the function bench
-.options reltol=1e-3 method=gear klu
+* the function bench's settings but for KLU, with which the operating point of this deck fails
+.options reltol=1e-3 method=gear
 .save i(vsupply) i(vref) v(vdd) v(vref_src)
 .tran 0.1u 830u
 

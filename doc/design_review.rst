@@ -110,7 +110,7 @@ Results name the bench and corner; "sim" runs were made with ``signoff sim`` and
      - breaks function
      - 35 fF on the decide nodes and on both sides of the SR latch and of the output latch's keeper, so the
        truncation error follows each decision (cause in the design notes).
-     - decision bench, row comparator_step of the project's own: @DECISION@. function bench: @FUNCTION@.
+     - decision bench, row comparator_step of the project's own: 0 of 48 decisions differ at tt, ss_cold and ff_hot (CI). function bench: the search chose 9, 15 and 4 at tt, ss_cold and ff_hot, the codes whose measured tau is nearest 40 us, and tt reads +-1 and +-80 mV within 2 counts (CI); ss_cold and ff_hot miss for other reasons and are listed.
    * - 11
      - The slices are scaled by length, so the gate area on va grows with the code and tau falls by 23.6% where Gm
        rises by 35%.
@@ -164,5 +164,5 @@ Results name the bench and corner; "sim" runs were made with ``signoff sim`` and
        next strobe, and the new decision reached cmp_hi within a few ns of that edge.
      - margin too thin
      - Output latch, transparent while the strobe is low, so the outputs move only at the end of a strobe.
-     - decision bench prints the delay from a clock edge to an output change: @DELAY@. The flow's input delays
+     - decision bench prints the delay from a clock edge to an output change: 69, 73 and 84 ns at ff_hot, tt and ss_cold (CI). The flow's input delays
        come with the flow, which is not built yet.

@@ -22,25 +22,30 @@ Eritau is a logarithmic slope ADC on SKY130 for one channel of a wearable ECG an
 
 ## Results
 
-Figures come from the schematic (with junction areas and estimated wire loads); nothing is drawn or extracted yet. Each figure names the run that made it: "sim" is `signoff sim signoff/eritau.toml BENCH --corner CORNER` in this session, "CI" is the `signoff run` of `make check`.
+Figures come from the schematic (with junction areas and estimated wire loads); nothing is drawn or extracted yet. Each figure names the run that made it: "CI" is the `signoff run` of `make check` on a clean clone of this revision, except the power bench (see below), "sim" is `signoff sim signoff/eritau.toml BENCH --corner CORNER`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Run |
 |---|---|---|---|---|---|---|
-| function: worst code error after the trim search, +-1 and +-80 mV | 6 counts | 170 | 170 | 15 | not met | CI |
+| function at typical: worst code error after the trim search, +-1 and +-80 mV | 6 counts | 2 | | | met | CI |
+| function at every corner | 6 counts | 2 | 10 | 153 | not met | CI |
 | tau at the trim code | 36.8 to 43.2 us | 40.4 | 44.7 | 38.2 | not met | CI |
-| log conformity, +-2, 5, 20, 50 mV | 1.0 dB | 0.51 | 0.24 | 0.61 | met on the schematic, extracted core still to come | CI |
-| offset after auto-zero, mean and 3 sigma, 30 samples, 70 C | +-150 uV | -57 to 119 | | | met | sim offset |
-| noise, estimate from .noise and kT/C, 70 C | 80 uV | 100.3 | 98.6 | 102.4 | not met | sim noise |
-| power with the controller and the ladder, 1 mV | 4 uW | 2.52 | | | met | CI |
-| Gm flatness over +-100 mV (worse of output held and following) | 5% | 3.9 | 6.0 | 6.5 | not met | sim ota |
-| trim range down / up | 30% each | 40.4 / 33.6 | 41.1 / 35.3 | 39.4 / 30.1 | met | sim ota |
-| auto-zero loop phase margin | 50 deg | 87.9 | 88.4 | 87.3 | met | sim loop |
-| bias start-up after a supply ramp | 100 us | 9.5 | 10.4 | 7.6 | met | sim startup |
-| OTA gain (offset budget, project's own) | 80 dB | 74.9 | 78.3 | 68.8 | not met | sim ota |
-| comparator threshold, mean and 3 sigma, 30 samples | +-9 mV | -5.5 to 6.4 | | | met | sim comparator |
-| strobe width | 50 to 100 ns | 70.5 | 80.3 | 67.5 | met | sim strobe |
+| log conformity, +-2, 5, 20, 50 mV | 1.0 dB | 0.27 | 0.24 | 0.48 | met on the schematic, extracted core still to come | CI |
+| offset after auto-zero, mean and 3 sigma, 30 samples, 70 C | +-150 uV | -51 to 115 | | | met | CI |
+| noise, estimate from .noise and kT/C, 70 C | 80 uV | 100.3 | 98.6 | 102.4 | not met | CI |
+| power with the controller and the ladder, 1 mV | 4 uW | 2.70 | | | met | sim power |
+| Gm flatness over +-100 mV (worse of output held and following) | 5% | 3.9 | 6.0 | 6.5 | not met | CI |
+| trim range down / up | 30% each | 40.4 / 33.6 | 41.1 / 35.3 | 39.4 / 30.1 | met | CI |
+| auto-zero loop phase margin | 50 deg | 87.9 | 88.4 | 87.3 | met | CI |
+| bias start-up after a supply ramp | 100 us | 9.5 | 10.4 | 7.6 | met | CI |
+| OTA gain (offset budget, project's own) | 80 dB | 74.9 | 78.3 | 68.8 | not met | CI |
+| auto-zero residual after one frame (project's own) | 1% | 2.9 | 8.1 | 0.8 | not met | CI |
+| comparator threshold, mean and 3 sigma, 30 samples (project's own) | +-9 mV | -6.4 to 8.6 | | | met | CI |
+| comparator decisions that differ from a 50 ps step, 48 decisions (project's own) | 0 | 0 | 0 | 0 | met | CI |
+| strobe width (project's own) | 50 to 100 ns | 70.7 | 80.2 | 67.6 | met | CI |
 
-Power splits into 1.15 uW from the analog supply and 1.00 uW from the reference (ngspice, one conversion frame at +1 mV, code 8), and 0.37 uW for the controller, which is an OpenSTA estimate on the Yosys netlist at tt with the switching activity of one conversion frame from a gate-level Icarus run. In the function bench the start-up search chose codes 2, 10 and 8 at tt, ss_cold and ff_hot, where the convert bench's characterisation puts tau nearest 40 us at codes 9, 15 and 4. The conversions after the search follow from those wrong codes, and the search is the open fault. The trim search row, the model's agreement, the logic bench and the controller's flow have no bench yet.
+The start-up search chose codes 9, 15 and 4 at tt, ss_cold and ff_hot, the codes whose tau the convert bench puts nearest 40 us. At tt +1 and -1 mV read 75 and -75 and +-80 mV read 4 and -4. At ss_cold tau at code 15 is still 44.7 us, so +-1 mV read 82 and -83 and +80 mV read 0. At ff_hot +1 mV read sign 0 with code 79 and -1 mV code 70, which no single offset explains, and that case is open. The comparators' outputs move 69, 73 and 84 ns after the clock edge of their strobe at ff_hot, tt and ss_cold (decision bench, CI).
+
+Power splits into 1.33 uW from the analog supply and 1.00 uW from the reference (ngspice, one conversion frame at +1 mV, code 8, sim power after the CI run), and 0.37 uW for the controller, which is an OpenSTA estimate on the Yosys netlist at tt with the switching activity of one conversion frame from a gate-level Icarus run (CI). The supply share rose from 1.15 uW with the first-cut comparator, since every strobe now charges 35 fF on each decide node. The trim search row, the model's agreement, the logic bench and the controller's flow have no bench yet.
 
 Rows that are not met, and the parts of the specification that are not built yet, are listed in signoff/pending with their reasons. CI prints that list.
 
@@ -69,4 +74,4 @@ Rows that are not met, and the parts of the specification that are not built yet
 
 ## Run time
 
-The function bench is the longest deck. In the CI run of this revision its 13 frames at ss_cold took 811 s on one core, about 62 s a frame, with gear integration, reltol of 1e-3 and xtrtol of 7 (ngspice otherwise drops trtol to 1 when XSPICE devices are present, which nearly doubles the time points). The whole of `.ci/run` took 30 minutes 36 seconds on this machine with eight cores (240 minutes of CPU), just over the 30 minutes aimed at.
+The function bench is the longest deck: its 13 frames at ss_cold took 770 s in CI, about 59 s a frame on one core, with gear integration, reltol of 1e-3, KLU, a step limit of 0.1 us and xtrtol of 7 (ngspice otherwise drops trtol to 1 when XSPICE devices are present, which nearly doubles the time points). The convert bench's frames took 61 s each at ss_cold. A clean-clone CI run on this machine with eight cores took 30 minutes and 164 minutes of CPU, but that includes about 16 minutes of a power run whose operating point had failed with KLU and which was stopped; the power deck now runs without KLU and took about 3 minutes alone. Without the failed run, the estimate is about 20 minutes and 150 minutes of CPU, which is at the limit aimed at for a machine with two cores. One offset sample took 118 s run by hand, so its 30 samples take about 60 of those minutes.

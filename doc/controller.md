@@ -100,7 +100,7 @@ en, trim_ovr and trim_in are sampled at frame boundaries. The assertion of rst_n
 
 ## Comparator interface
 
-The decision of a rising-edge strobe must be settled at the next falling edge, 1.25 us later. In search frames the decision of a falling-edge strobe is read at the next rising edge, so the latch must not change before the flip-flop hold time has passed after that edge. The comparator's output latch gives that margin: its outputs move only at the end of a strobe, 65 to 83 ns after the clock edge (decision bench, ff_hot to ss_cold). In search frames strobe_en rises and falls on falling edges, which are also strobe edges there, so the one-shot may cut those two strobes short. Neither decision is read.
+The decision of a rising-edge strobe must be settled at the next falling edge, 1.25 us later. In search frames the decision of a falling-edge strobe is read at the next rising edge, so the latch must not change before the flip-flop hold time has passed after that edge. The comparator's output latch gives that margin: its outputs move only at the end of a strobe, 69 to 84 ns after the clock edge (decision bench, ff_hot to ss_cold, CI). In search frames strobe_en rises and falls on falling edges, which are also strobe edges there, so the one-shot may cut those two strobes short. Neither decision is read.
 
 ## Co-simulation in ngspice
 

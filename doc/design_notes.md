@@ -14,7 +14,9 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 ## Benches
 
-**A whole-converter frame took 180 s of CPU.** With reltol of 1e-4 a 450 us run of the function deck took 30,878 time points (profile with rusage). reltol of 1e-3 halves the points, and the converter decks use it with gear integration. A check that the codes hold when reltol is halved has not been run yet.
+**A whole-converter frame took 180 s of CPU.** With reltol of 1e-4 a 450 us run of the function deck took 30,878 time points (profile with rusage). reltol of 1e-3 halves the points, and the converter decks use it with gear integration. KLU took a further third off (808 against 1183 s for three frames at tt), and the transient decks use it, except the power deck: with KLU its operating point failed through gmin and source stepping, ngspice fell back to a transient operating point, and the run had not ended after 15 minutes of CPU, where it ends in about 3 minutes with the sparse solver. The offset bench checks its own tolerance: reltol of 1e-3 moved vos by 0.9 uV against 1e-4 at tt and 70 C without mismatch (30.2 against 29.3 uV), a thirtieth of its margin. The function and convert benches have not been run with reltol or the step halved.
+
+**The offset bench spent 120 us on a settled auto-zero.** Its operating point is solved with rst and az closed, so the first 120 us of the auto-zero phase only continue it. Starting 15 us before az opens gave 29.254 uV against 29.257 uV from clock 2 (tt, 70 C, reltol 1e-4), and the bench now starts there. The run with the strobes held off is no longer made in every sample; the first cut's comparison (31.569 against 31.572 uV at tt, 70 C) has not been repeated with the present comparator.
 
 **The offset bench read 1.2 V of growth.** Its front-end source was written as cm plus cm, so the sample was 0.5 V. It now copies cm through a controlled source.
 
@@ -24,6 +26,8 @@ Each entry is a failure met while designing, with its cause and the fix that was
 **The loop bench read a loop gain of 0 dB.** A 1 MH break inductor was a short against the auxiliary input's impedance at 0.01 Hz. It is now 1e15 H, with the sweep from 0.1 Hz.
 
 **Tau misses at ss_cold.** In regeneration, code 15 gives only 23.6% more Gm than code 8 at tt and bit 0 only 0.8 to 2.4%, against 35% and 5% by design (convert bench, tau against code), although the ota bench's DC trim_up is 30 to 35%. At ss_cold code 8 gives 56.6 us and code 15 only 44.7 us, against 43.2 us. The cause is not checked yet. A likely one is the gate capacitance of the long series stacks on va, which grows as slices turn on, so that tau = (C_A + C_par)/Gm moves less than Gm. This is open.
+
+**The start-up search chose the wrong code.** In the first cut the search chose codes 2, 10 and 8 at tt, ss_cold and ff_hot, where tau is nearest 40 us at 9, 15 and 4, because the comparators decided by the time step (see below). With the repaired comparator it chose 9, 15 and 4 (function bench, CI). At tt it read +-1 mV as 75 and -75 and +-80 mV as 4 and -4. At ss_cold tau at code 15 is still 44.7 us, so +-1 mV read 82 and -83. At ff_hot +1 mV read sign 0, code 79 and -1 mV code 70, 153 counts off, which no single offset explains. That case is open.
 
 ## Comparator and strobe
 
@@ -35,11 +39,15 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **Minimum logic devices leaked 27 nA at ff_hot and 0.58 nA into vbp.** The logic pMOS devices are hvt, and the tail-gate pull-up is hvt and 0.8 um long. A pfet_01v8_hvt of w=0.42 l=0.5 falls in a model bin whose Dsub and Pclm go negative at ss, so 0.5 um is avoided for that device, and the kit's dlygate4sd3_1, which uses it, is not used.
 
-**Comparator decisions depended on the time step.** With va held 2 mV above vthp and the real one-shot strobing both edges, the first-cut comparator decided 1010101010 at the function bench's settings and 1111111111 with the step held to 50 ps. Two mechanisms were found by saving the latch nodes at both settings. ngspice's charge tolerance (chgtol, 10 fC by default) is larger than every charge in the latch, so the truncation error of its small devices never limits the step. The StrongARM's regeneration and the reset at the end of a strobe were each taken in one step of 3 to 5 ns, and Newton settled the decide nodes, the SR latch and any keeper on either side. At ss_cold the SR latch lost its decision in a single 4.7 ns step across the end of a strobe, which is the false decision of both comparators at once that the first cut saw 70 ns after a clock edge. A slower latch alone did not cure it. Tails of l = 2 to 8 um with cross-coupled pairs of l = 1 to 2 um still gave alternating decisions at +-0.3 to +-0.5 mV at one corner or another, because the truncation error follows the slower waveform and the steps grow with it. chgtol of 0.1 fC cured it (no decision of 288 differed from the expected one at +-0.1 to +-2 mV, three corners), but it raised the points of a converter frame 2.5 times, which the CI time cannot carry. The fix is in the circuit. Each decide node and each side of the SR latch carries 35 fF of MIM, so that their charge is above chgtol and the latch regenerates over about a nanosecond, and the output latch is dynamic, a clocked inverter onto 35 fF with no keeper, so it has no second state to fall into at a strobe edge. The decision bench holds the result at the converter benches' own settings against a 50 ps step.
+**Comparator decisions depended on the time step.** With va held 2 mV above vthp and the real one-shot strobing both edges, the first-cut comparator decided 1010101010 at the function bench's settings and 1111111111 with the step held to 50 ps. The latch nodes were saved at both settings. ngspice's charge tolerance (chgtol, 10 fC by default) is larger than every charge in the latch, so the truncation error of its small devices never limits the step. The StrongARM's regeneration and the reset at the end of a strobe were each taken in one step of 3 to 5 ns, and Newton settled the decide nodes and the SR latch on either side. At ss_cold the SR latch lost its decision in a single 4.7 ns step across the end of a strobe. That is the false decision of both comparators at once that the first cut saw 70 ns after a clock edge.
 
-**A keeper in the output latch flipped at the start of a strobe.** The first output latch was a clocked inverter with a clocked keeper. In the search frames at tt its output rose at the start of a strobe, with hold low, and fell again at the end, which read as a crossing 36 us into a tap128 frame whose sample was still 19 mV (three frames saved with the comparator nodes). The same coarse step as above took the clock edge, and the keeper loop settled in its other state. The keeper was replaced by 35 fF on the latched node, which holds for the 50 to 100 ns of a strobe.
+A slower latch alone did not cure it. Tails of l = 2 to 8 um with cross-coupled pairs of l = 1 to 2 um still gave alternating decisions at +-0.3 to +-0.5 mV at one corner or another, because the truncation error follows the slower waveform and the steps grow with it. chgtol of 0.1 fC did cure it: with the first-cut latch and an output latch, every decision at +-0.1, +-0.3 and +-0.5 mV took the sign of the input, 6 strobes each, both comparators, three corners. It raised the points of a converter frame 2.5 times (1183 against 475 s of CPU for three frames at tt), which the CI time cannot carry.
 
-**The comparator bench read wrong trips with steps of 0.5 us.** With the ramps' step limit raised from 20 ns to 0.5 us to save time, the hysteresis read -8.6 mV in one sample and the 1 mV decisions failed in 11 of 30. With 0.1 us, the step limit of the converter benches, the figures agree with 20 ns (0.80 mV offset and 0.98 mV hysteresis in sample 1 at both).
+The fix is in the circuit. Each decide node, each side of the SR latch and each side of the output latch's keeper carries 35 fF of MIM, so their charge is above chgtol and the simulator follows every change of state. With 35 fF on the decide nodes the minimum-size cross-coupled pair set the threshold (3.3 mV sigma over 30 samples at tt against 2.5 mV with the first-cut latch and the output latch), so it is now 1 um2 a device, which gives 2.5 mV again (8.6 mV at 3 sigma, comparator bench, tt). The decision bench holds the result at the converter benches' own settings against a 50 ps step. The controller keeps its rule that both comparators at once are no decision, as a guard only: the sample can't be above vthp and below vthn together.
+
+**A keeper in the output latch flipped at the start of a strobe.** The output latch is a clocked inverter with a clocked keeper. Without capacitance on the keeper loop, its output rose at the start of a strobe with hold low and fell again at the end, which read as a crossing 36 us into a tap128 frame whose sample was still 19 mV (three frames at tt saved with the comparator nodes). A dynamic latch without the keeper and with 35 fF on the held node passed the decision bench at the three corners, but the three-frame run with it had taken over 14 minutes of CPU when it was stopped, against 4 minutes with the keeper, so the keeper stays with 35 fF on both of its nodes. The same three frames then gave no false pulse, and a tap16 to tap128 difference of 67.0 half counts where va's own crossings give 67.4.
+
+**The comparator bench read wrong trips with steps of 0.5 us.** With the ramps' step limit raised from 20 ns to 0.5 us to save time, the hysteresis read -8.6 mV in one sample and the 1 mV decisions failed in 11 of 30. With 0.1 us, the step limit of the function bench, the figures agree with 20 ns (0.80 mV offset and 0.98 mV hysteresis in sample 1 at both). The convert bench's conversion frames had a step limit of 0.25 us, and at ff_hot both comparators then gave false pulses every 5 us in a -2 mV frame, which read +2 mV. With 0.1 us the same two frames gave only the two true decisions, at the same CPU time, so every converter deck now uses 0.1 us.
 
 **The first strobe one-shot drew 0.26 to 1.1 uA and its width spread 2.1 times over corners.** Slow RC edges drove crossover current in the receivers, whose thresholds moved with the corner. The one-shot now clears its ramp at once and senses it with an inverter that is current-starved by a 0.5 MOhm resistor, whose threshold follows the corner. The width is 70, 80 and 68 ns at tt, ss_cold and ff_hot (strobe bench), and 55 to 92 ns at the crossings.
 
