@@ -22,7 +22,7 @@ Eritau is a logarithmic slope ADC on SKY130 for one channel of a wearable ECG an
 
 ## Results
 
-Figures come from the schematic (with junction areas and estimated wire loads); nothing is drawn or extracted yet. Each figure names the run that made it: "CI" is the `signoff run` of `make check` on a clean clone of this revision, except the power bench (see below), "sim" is `signoff sim signoff/eritau.toml BENCH --corner CORNER`.
+Figures come from the schematic (with junction areas and estimated wire loads); nothing is drawn or extracted yet. Each figure names the run that made it: "CI" is the `signoff run` of `make check` on a clean clone of this revision.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Run |
 |---|---|---|---|---|---|---|
@@ -32,7 +32,7 @@ Figures come from the schematic (with junction areas and estimated wire loads); 
 | log conformity, +-2, 5, 20, 50 mV | 1.0 dB | 0.27 | 0.24 | 0.48 | met on the schematic, extracted core still to come | CI |
 | offset after auto-zero, mean and 3 sigma, 30 samples, 70 C | +-150 uV | -51 to 115 | | | met | CI |
 | noise, estimate from .noise and kT/C, 70 C | 80 uV | 100.3 | 98.6 | 102.4 | not met | CI |
-| power with the controller and the ladder, 1 mV | 4 uW | 2.70 | | | met | sim power |
+| power with the controller and the ladder, 1 mV | 4 uW | 2.70 | | | met | CI |
 | Gm flatness over +-100 mV (worse of output held and following) | 5% | 3.9 | 6.0 | 6.5 | not met | CI |
 | trim range down / up | 30% each | 40.4 / 33.6 | 41.1 / 35.3 | 39.4 / 30.1 | met | CI |
 | auto-zero loop phase margin | 50 deg | 87.9 | 88.4 | 87.3 | met | CI |
@@ -45,7 +45,7 @@ Figures come from the schematic (with junction areas and estimated wire loads); 
 
 The start-up search chose codes 9, 15 and 4 at tt, ss_cold and ff_hot, the codes whose tau the convert bench puts nearest 40 us. At tt +1 and -1 mV read 75 and -75 and +-80 mV read 4 and -4. At ss_cold tau at code 15 is still 44.7 us, so +-1 mV read 82 and -83 and +80 mV read 0. At ff_hot +1 mV read sign 0 with code 79 and -1 mV code 70, which no single offset explains, and that case is open. The comparators' outputs move 69, 73 and 84 ns after the clock edge of their strobe at ff_hot, tt and ss_cold (decision bench, CI).
 
-Power splits into 1.33 uW from the analog supply and 1.00 uW from the reference (ngspice, one conversion frame at +1 mV, code 8, sim power after the CI run), and 0.37 uW for the controller, which is an OpenSTA estimate on the Yosys netlist at tt with the switching activity of one conversion frame from a gate-level Icarus run (CI). The supply share rose from 1.15 uW with the first-cut comparator, since every strobe now charges 35 fF on each decide node. The trim search row, the model's agreement, the logic bench and the controller's flow have no bench yet.
+Power splits into 1.33 uW from the analog supply and 1.00 uW from the reference (ngspice, one conversion frame at +1 mV, code 8), and 0.37 uW for the controller, which is an OpenSTA estimate on the Yosys netlist at tt with the switching activity of one conversion frame from a gate-level Icarus run. The supply share rose from 1.15 uW with the first-cut comparator, since every strobe now charges 35 fF on each decide node. The trim search row, the model's agreement, the logic bench and the controller's flow have no bench yet.
 
 Rows that are not met, and the parts of the specification that are not built yet, are listed in signoff/pending with their reasons. CI prints that list.
 
@@ -74,4 +74,4 @@ Rows that are not met, and the parts of the specification that are not built yet
 
 ## Run time
 
-The function bench is the longest deck: its 13 frames at ss_cold took 770 s in CI, about 59 s a frame on one core, with gear integration, reltol of 1e-3, KLU, a step limit of 0.1 us and xtrtol of 7 (ngspice otherwise drops trtol to 1 when XSPICE devices are present, which nearly doubles the time points). The convert bench's frames took 61 s each at ss_cold. A clean-clone CI run on this machine with eight cores took 30 minutes and 164 minutes of CPU, but that includes about 16 minutes of a power run whose operating point had failed with KLU and which was stopped; the power deck now runs without KLU and took about 3 minutes alone. Without the failed run, the estimate is about 20 minutes and 150 minutes of CPU, which is at the limit aimed at for a machine with two cores. One offset sample took 118 s run by hand, so its 30 samples take about 60 of those minutes.
+The function bench is the longest deck: its 13 frames at ss_cold took 656 s in CI, about 50 s a frame on one core, with gear integration, reltol of 1e-3, KLU, a step limit of 0.1 us and xtrtol of 7 (ngspice otherwise drops trtol to 1 when XSPICE devices are present, which nearly doubles the time points). The convert bench's frames took 52 s each at ss_cold. The clean-clone CI run of this revision took 18 minutes 37 seconds on this machine with eight cores and 132 minutes of CPU, within the 30 minutes and 150 minutes of CPU aimed at. One offset sample took 118 s when run by hand, so the offset bench's 30 samples are about 60 of those minutes.
