@@ -50,7 +50,8 @@ xloadlo cmp_lo 0 0 vdd vdd load_lo sky130_fd_sc_hd__inv_1
 vstep step 0 pwl(0 0 1 0)
 rstep step 0 1meg
 
-* the converter benches' settings
+* the converter benches' settings; with no XSPICE device here trtol keeps its default of 7, as
+* xtrtol restores it in those benches
 .options reltol=1e-3 method=gear klu
 
 .control
@@ -59,6 +60,7 @@ save v(cmp_hi) v(cmp_lo) v(clk)
 let half = 0
 let differ = 0
 let wrong = 0
+let wrong_past = 0
 let strobes = 4
 let windows = 1800
 let coarse_hi = vector(strobes)
@@ -106,6 +108,7 @@ while count lt length(deltas)
     let step_lo = coarse_lo[k]
     let differ = differ + (fine_hi ne step_hi) + (fine_lo ne step_lo)
     let wrong = wrong + (fine_hi ne (value gt 0)) + (fine_lo ne (value gt 0))
+    let wrong_past = wrong_past + ((fine_hi ne (value gt 0)) + (fine_lo ne (value gt 0))) * (abs(value) gt 1m)
     let millivolts = value * 1000
     echo "strobe $&k at $&millivolts mV, high and low: $&step_hi $&step_lo at the benches' step, $&fine_hi $&fine_lo at 50 ps"
     let k = k + 1
@@ -129,9 +132,13 @@ meas tran edge_lo when v(clk)=$&half cross=1 td=$&before_lo
 let delay_hi = (change_hi - edge_hi) * 1e9
 let delay_lo = (change_lo - edge_lo) * 1e9
 
-echo "decisions = 48"
+* a comparator that never decides, or reverses from strobe to strobe, must fail even when both
+* runs agree, so the reference's decisions 2 mV and more past a threshold are held to the input
+let decisions = 2 * strobes * length(deltas)
+echo "decisions = $&decisions"
 echo "decisions_differ = $&differ"
 echo "decisions_off_sign = $&wrong"
+echo "decisions_off_sign_past_2mv = $&wrong_past"
 echo "cmp_output_delay_hi_ns = $&delay_hi"
 echo "cmp_output_delay_lo_ns = $&delay_lo"
 .endc

@@ -47,6 +47,7 @@ xclk_a latch_clock strobe vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0
 xclk_b latch_clock en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xclk_c latch_clock strobe clock_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xclk_d clock_mid en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* inverted latch clock for the output latch, sized as the clock gate's own devices
 xclkb_p latch_clock_b latch_clock vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xclkb_n latch_clock_b latch_clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -55,8 +56,8 @@ xlatch_tail latch_tail latch_clock vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.1
 * 2 um2 each, so the latch adds under 1 mV after the preamplifier gain
 xlatch_inp drain_p pre_p latch_tail vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlatch_inn drain_n pre_n latch_tail vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* regenerating pair, 1 um2 a device: with 35 fF on the decide nodes their mismatch, not the input
-* pair's, set the threshold when they were of minimum size
+* regenerating pair, 1 um2 a device: with 35 fF on the decide nodes and minimum devices here the
+* threshold sigma was 3.3 mV, at 1 um2 it is 2.5 mV (comparator bench, tt)
 xlatch_pp decide_p decide_n drain_p vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlatch_pn decide_n decide_p drain_n vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlatch_np decide_p decide_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -66,8 +67,8 @@ xreset_dp drain_p latch_clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0
 xreset_dn drain_n latch_clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xreset_p decide_p latch_clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xreset_n decide_n latch_clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 35 fF on each decide node, so the latch regenerates over about a nanosecond and its charge is
-* large enough for the simulator's truncation error to follow the decision at the benches' step
+* 35 fF on each decide node, so that its charge is well above chgtol and the simulator's truncation
+* error follows the decision at the converter benches' step
 xcdecide_p decide_p vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcdecide_n decide_n vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
@@ -90,14 +91,15 @@ xqb_pc hold_b en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=
 xqb_na hold_b reset_b qb_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xqb_nb qb_mid hold qb_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xqb_nc qb_low en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 35 fF on each side, so the held decision survives the reset at the end of a strobe even when
-* the simulator takes that reset in one step of several nanoseconds
+* 35 fF on each side for the same reason: without it the simulator took the reset at the end of a
+* strobe in one step of several nanoseconds and the latch could lose its decision
 xchold hold vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xchold_b hold_b vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * output latch, transparent while latch_clock is high (strobe low)
 * the outputs move only at the end of a strobe, so a clock edge always reads the strobe before it
 * clocked inverters, so that hold sees only gates and the output latch cannot disturb the sr latch
+* minimum size, since each drives one gate and the 35 fF below sets its edges
 xol_ip1 ol_p1 hold vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xol_ip2 shown_b latch_clock_b ol_p1 vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xol_in2 shown_b latch_clock ol_n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -110,7 +110,9 @@ Results name the bench and corner; "sim" runs were made with ``signoff sim`` and
      - breaks function
      - 35 fF on the decide nodes and on both sides of the SR latch and of the output latch's keeper, so the
        truncation error follows each decision (cause in the design notes).
-     - decision bench, row comparator_step of the project's own: 0 of 48 decisions differ at tt, ss_cold and ff_hot (CI). function bench: the search chose 9, 15 and 4 at tt, ss_cold and ff_hot, the codes whose measured tau is nearest 40 us, and tt reads +-1 and +-80 mV within 2 counts (CI); ss_cold and ff_hot miss for other reasons and are listed.
+     - decision bench, row comparator_step of the project's own: 0 of 48 decisions differ at tt, ss_cold and ff_hot (CI).
+       Row comparator_sign holds the reference's 32 decisions at +-2 and +-20 mV to the input's sign, so a
+       comparator that never decides cannot pass: 0 at ff_hot (sim), and all 48 took the sign at every corner (CI). function bench: the search chose 9, 15 and 4 at tt, ss_cold and ff_hot, the codes whose measured tau is nearest 40 us, and tt reads +-1 and +-80 mV within 2 counts (CI); ss_cold and ff_hot miss for other reasons and are listed.
    * - 11
      - The slices are scaled by length, so the gate area on va grows with the code and tau falls by 23.6% where Gm
        rises by 35%.

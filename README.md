@@ -41,11 +41,12 @@ Figures come from the schematic (with junction areas and estimated wire loads); 
 | auto-zero residual after one frame (project's own) | 1% | 2.9 | 8.1 | 0.8 | not met | CI |
 | comparator threshold, mean and 3 sigma, 30 samples (project's own) | +-9 mV | -6.4 to 8.6 | | | met | CI |
 | comparator decisions that differ from a 50 ps step, 48 decisions (project's own) | 0 | 0 | 0 | 0 | met | CI |
+| reference decisions 2 and 20 mV past a threshold without the input's sign, 32 (project's own) | 0 | 0 | 0 | 0 | met | CI (figure decisions_off_sign of all 48) |
 | strobe width (project's own) | 50 to 100 ns | 70.7 | 80.2 | 67.6 | met | CI |
 
 The start-up search chose codes 9, 15 and 4 at tt, ss_cold and ff_hot, the codes whose tau the convert bench puts nearest 40 us. At tt +1 and -1 mV read 75 and -75 and +-80 mV read 4 and -4. At ss_cold tau at code 15 is still 44.7 us, so +-1 mV read 82 and -83 and +80 mV read 0. At ff_hot +1 mV read sign 0 with code 79 and -1 mV code 70, which no single offset explains, and that case is open. The comparators' outputs move 69, 73 and 84 ns after the clock edge of their strobe at ff_hot, tt and ss_cold (decision bench, CI).
 
-Power splits into 1.33 uW from the analog supply and 1.00 uW from the reference (ngspice, one conversion frame at +1 mV, code 8), and 0.37 uW for the controller, which is an OpenSTA estimate on the Yosys netlist at tt with the switching activity of one conversion frame from a gate-level Icarus run. The supply share rose from 1.15 uW with the first-cut comparator, since every strobe now charges 35 fF on each decide node. The trim search row, the model's agreement, the logic bench and the controller's flow have no bench yet.
+Power splits into 1.33 uW from the analog supply and 1.00 uW from the reference (ngspice, one conversion frame at +1 mV, code 8), and 0.37 uW for the controller, which is an OpenSTA estimate on the Yosys netlist at tt with the switching activity of one conversion frame from a gate-level Icarus run. The supply share was 1.15 uW with the first-cut comparator. The 35 fF now charged on each decide node at every strobe is the likely cause of the rise, which was not split out by a measurement. The trim search row, the model's agreement, the logic bench and the controller's flow have no bench yet.
 
 Rows that are not met, and the parts of the specification that are not built yet, are listed in signoff/pending with their reasons. CI prints that list.
 
