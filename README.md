@@ -41,7 +41,7 @@ Figures come from the schematic (with junction areas and estimated wire loads); 
 | auto-zero residual after one frame (project's own) | 1% | 2.9 | 8.1 | 0.8 | not met | CI |
 | comparator threshold, mean and 3 sigma, 30 samples (project's own) | +-9 mV | -6.4 to 8.6 | | | met | CI |
 | comparator decisions that differ from a 50 ps step, 48 decisions (project's own) | 0 | 0 | 0 | 0 | met | CI |
-| reference decisions 2 and 20 mV past a threshold without the input's sign, 32 (project's own) | 0 | 0 | 0 | 0 | met | CI (figure decisions_off_sign of all 48) |
+| reference decisions 2 and 20 mV past a threshold without the input's sign, 32 (project's own) | 0 | 0 | 0 | 0 | met | CI |
 | strobe width (project's own) | 50 to 100 ns | 70.7 | 80.2 | 67.6 | met | CI |
 
 The start-up search chose codes 9, 15 and 4 at tt, ss_cold and ff_hot, the codes whose tau the convert bench puts nearest 40 us. At tt +1 and -1 mV read 75 and -75 and +-80 mV read 4 and -4. At ss_cold tau at code 15 is still 44.7 us, so +-1 mV read 82 and -83 and +80 mV read 0. At ff_hot +1 mV read sign 0 with code 79 and -1 mV code 70, which no single offset explains, and that case is open. The comparators' outputs move 69, 73 and 84 ns after the clock edge of their strobe at ff_hot, tt and ss_cold (decision bench, CI).
@@ -75,4 +75,4 @@ Rows that are not met, and the parts of the specification that are not built yet
 
 ## Run time
 
-The function bench is the longest deck: its 13 frames at ss_cold took 656 s in CI, about 50 s a frame on one core, with gear integration, reltol of 1e-3, KLU, a step limit of 0.1 us and xtrtol of 7 (ngspice otherwise drops trtol to 1 when XSPICE devices are present, which nearly doubles the time points). The convert bench's frames took 52 s each at ss_cold. The clean-clone CI run of this revision took 18 minutes 37 seconds on this machine with eight cores and 132 minutes of CPU, within the 30 minutes and 150 minutes of CPU aimed at. One offset sample took 118 s when run by hand, so the offset bench's 30 samples are about 60 of those minutes.
+The function bench is the longest deck: its 13 frames at ss_cold took 656 s in CI, about 50 s a frame on one core, with gear integration, reltol of 1e-3, KLU, a step limit of 0.1 us and xtrtol of 7 (ngspice otherwise drops trtol to 1 when XSPICE devices are present, which nearly doubles the time points). The convert bench's frames took 52 s each at ss_cold. The clean-clone CI run of this revision took 19 minutes 7 seconds on this machine with eight cores and 136 minutes of CPU, within the 30 minutes and 150 minutes of CPU aimed at. One offset sample took 118 s when run by hand, so the offset bench's 30 samples are about 60 of those minutes.
