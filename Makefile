@@ -3,9 +3,9 @@ RTL_BUILD = build/rtl
 
 .DELETE_ON_ERROR:
 
-.PHONY: all check test convert
+.PHONY: all check test convert layout
 
-all: rtl synth controller-power
+all: rtl synth controller-power layout
 
 # the whole converter at typical: start-up trim, then +1, -1, +80 and -80 mV
 convert: rtl
@@ -16,6 +16,7 @@ test: rtl
 
 check: all test
 	signoff run signoff/eritau.toml
+	signoff run signoff/eritau_core.toml
 
 
 # controller
@@ -52,3 +53,17 @@ controller-power: $(RTL_BUILD)/controller_frame.vcd
 
 test-controller:
 	python3 -m pytest -q -p no:cacheprovider tests/test_controller.py
+
+
+# core layout
+
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/eritau_core.gds
+
+build/layout/eritau_core.gds: layout/eritau_core.tcl cells/eritau_core.spice cells/eritau_ota.spice \
+		cells/eritau_tg.spice cells/eritau_tg_a.spice
+	mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/eritau_core.log 2>&1 \
+		|| { tail -20 build/layout/eritau_core.log; exit 1; }
+	grep '^magic drc: 0$$' build/layout/eritau_core.log

@@ -14,10 +14,13 @@ sys.path.insert(0, str(ROOT))
 
 from measure import conformity, function_codes, waves  # noqa: E402
 
-CHARACTERISED = tuple(range(16))
-TAU_SAMPLE = 2e-3
+# Gm is linear in the code, so 1/tau is interpolated between these; they span the search's codes, and
+# the chosen code gets its own run when it is not among them. Bits 0 and 1 are not seen alone, to save
+# CPU time
+CHARACTERISED = (1, 4, 8, 12, 15)
+# longest run, for code 1 at the slow corner; each run stops at its own crossing of 1.1 tap16
+TAU_STOP = "800u"
 AMP_CLOSES = 23.75e-6
-NOMINAL_TAU = 40e-6
 APPLIED = (2e-3, -5e-3, 20e-3, -50e-3, -2e-3, 5e-3, -20e-3, 50e-3)
 # reset is released at 10 us, and frame 0 starts at the third rising clock edge after it
 FRAME_ZERO = 16.25e-6
@@ -57,25 +60,23 @@ def ngspice(folder, name, deck):
     return cpu_seconds() - start
 
 
-def expected_tau(code):
-    return NOMINAL_TAU / (1 + 0.05 * (code - 8))
-
-
-def characterise(folder, common, codes, vref):
-    """tau of the growth of va - cm between tap128 and tap16 above cm, one transient per code."""
+def characterise(folder, common, codes, vref, name="convert_tau"):
+    """tau of the growth of va - cm between tap128 and tap16 above cm on the whole analog part, with the
+    comparators strobing on both edges as in the search frames, one transient per code. Each run stops
+    once va passes cm + 1.1 (tap16 - cm), so a slow code costs only its own growth. The stop condition
+    is an absolute level on va, since ngspice's stop takes no expression of two nodes."""
     low, high = vref / 128, vref / 16
     runs = []
     for code in codes:
-        # twice the nominal tau covers the slow corner's longer tau at the lowest code
-        stop = AMP_CLOSES + 2 * expected_tau(code) * math.log(1.1 * high / TAU_SAMPLE)
-        runs += [f"alterparam code = {code}", "reset", f"tran 0.25u {stop * 1e6:.2f}u",
-                 f"wrdata convert_tau_code{code}.txt v(va) v(cm)"]
+        runs += [f"alterparam code = {code}", "reset", "delete all",
+                 f"stop when v(xanalog.va) > {vref / 2 + 1.1 * high:.6g}", f"tran {FRAMES_STEP} {TAU_STOP}",
+                 f"wrdata convert_tau_code{code}.txt v(xanalog.va) v(cm)"]
     deck = fill("convert_tau.sp", common | {"runs": "\n".join(runs)})
-    seconds = ngspice(folder, "convert_tau", deck)
+    seconds = ngspice(folder, name, deck)
     taus = {}
     for code in codes:
         table = waves.read_table(folder / f"convert_tau_code{code}.txt")
-        growth = table["v(va)"] - table["v(cm)"]
+        growth = table["v(xanalog.va)"] - table["v(cm)"]
         after = table["time"] >= AMP_CLOSES
         taus[code] = conformity.fit_tau(table["time"][after], growth[after], low, high)
     return taus, seconds
@@ -136,6 +137,11 @@ def main():
 
     # trim code from the characterised tau, whose own run gives tau at that code
     code = conformity.choose_code(list(taus), list(taus.values()))
+    if code not in taus:
+        more, seconds = characterise(folder, common, (code,), vref, "convert_tau_chosen")
+        taus |= more
+        tau_seconds += seconds
+        figure(f"tau_code{code}_us", taus[code] * 1e6)
     figure("trim_code", code)
     figure("trim_half_counts", conformity.half_counts(taus[code]))
     figure("tau_us", taus[code] * 1e6)

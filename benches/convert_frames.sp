@@ -2,7 +2,6 @@ eritau convert: conversions at a fixed trim code with the controller in d_cosim
 .include @header@
 .include @netlist@
 .include @root@/cells/eritau_analog.spice
-.include @root@/cells/eritau_core.spice
 .include @controller@
 
 .param code = @code@

@@ -1,6 +1,5 @@
 eritau function: start-up trim, then +1, -1, +80 and -80 mV with the controller in d_cosim
 .include ../cells/eritau_analog.spice
-.include ../cells/eritau_core.spice
 .include controller.inc
 
 vdd vdd 0 {vdd}

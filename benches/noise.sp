@@ -18,6 +18,11 @@ vsense out 0 0.5
 hsense iout 0 vsense 1
 rload iout 0 1
 
+* a second ota driven on its auxiliary input, for gm_aux at the same code
+vaz azn 0 dc 0.5 ac 1
+xaux vdd 0 cm cm cm azn outa vbp trim3 trim2 trim1 trim0 eritau_ota
+vsensea outa 0 0.5
+
 * ladder with its decoupling, enabled
 vref vref 0 dc {vref} ac 1
 ven en 0 {vdd}
@@ -27,6 +32,7 @@ xladder vref 0 en enb lcm vthp vthn tap16 tap128 eritau_ladder
 .control
 ac lin 1 1e3 1e3
 let gm_s = mean(mag(i(vsense)))
+let gm_aux_s = mean(mag(i(vsensea)))
 noise v(iout) vin dec 10 10 1e6
 setplot noise1
 wrdata ota_noise.txt onoise_spectrum
@@ -35,6 +41,9 @@ noise v(lcm) vref dec 10 0.1 1e6 1
 setplot noise4
 let cm_noise_uv = 1e6 * onoise_total
 print cm_noise_uv
-print ac1.gm_s
+print ac1.gm_s ac1.gm_aux_s
+ac dec 20 100 1e7
+set wr_singlescale
+wrdata ota_gm.txt real(i(vsense)) imag(i(vsense))
 .endc
 .end

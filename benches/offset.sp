@@ -1,6 +1,5 @@
 eritau offset: one frame with the input at cm, code 8, from the auto-zeroed state
 .include ../cells/eritau_analog.spice
-.include ../cells/eritau_core.spice
 
 vdd vdd 0 {vdd}
 vref vref_src 0 {vref}

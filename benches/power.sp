@@ -1,6 +1,5 @@
 eritau power: one conversion of +1 mV at code 8, analog supply and reference
 .include ../cells/eritau_analog.spice
-.include ../cells/eritau_core.spice
 .include controller.inc
 
 vdd vdd_src 0 {vdd}

@@ -19,18 +19,13 @@ xrst va cm rst rstb vdd vss eritau_tg
 * regenerating ota: main input on va, auxiliary input on the stored offset vaz
 xota vdd vss va cm cm vaz out vbp trim3 trim2 trim1 trim0 eritau_ota
 
-* output switches: amplify onto va, auto-zero onto vaz, park on cm
-xamp out va amp ampb vdd vss eritau_tg
-xaz out vaz az azb vdd vss eritau_tg
-xocm out cm ocm ocmb vdd vss eritau_tg
+* output switches: amplify onto va, auto-zero onto vaz, park on cm; no dummies on the output side,
+* so that C_out, which az closes onto, is the three switch drains, the cascode drains and the wire
+xamp va out amp ampb vdd vss eritau_tg_a
+xaz vaz out az azb vdd vss eritau_tg_a
+xocm cm out ocm ocmb vdd vss eritau_tg_a
 
 * auto-zero capacitor C_AZ, two 0.75 pF units
 xcaz0 vaz vss sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcaz1 vaz vss sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-
-* estimated wire loads until the core is drawn
-cwva va vss 30f
-cwvaz vaz vss 10f
-cwout out vss 15f
-cwsel vsel vss 10f
 .ends

@@ -1,206 +1,247 @@
 .subckt eritau_ota vdd vss inp inn azp azn out vbp trim3 trim2 trim1 trim0
 
-* main pair slices at equal current density, so gm is linear in the code and the overdrive stays put
-* each side is w=0.42 with l = 25.2 um x 12/units (gm/id near 4 at 5 nA a unit), split into series
-* devices of 20 um or less because the kit's models stop there; wells tied to the slice's own tail
-* base pair, 12 units
-xppbase0 dr inp ppbase_1 tb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xppbase1 ppbase_1 inp tb tb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpnbase0 dl inn pnbase_1 tb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpnbase1 pnbase_1 inn tb tb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Main pMOS pair: a base slice and four binary slices on one tail, all at one current density, so
+* their currents split by W/L and Gm is linear in the code. Every slice is on at every code; its
+* trim bit steers its drain currents into the loads (dl, dr) or into the dump, so the gate
+* capacitance on inp does not depend on the code (fault 11 of the review).
+* Unit: w=0.42 l=160.6 um at 10 nA a side. Longer units flatten Gm over +-100 mV at tt but raise
+* the tail node until the tails leave saturation at 1.62 V and 0 C (l = 189 to 240 um: ss_cold
+* 6.5 to 11.6%), shorter ones bend the pair itself; 160.6 um is the best at ss_cold (design notes).
+* Base 6 units and steps of 1 unit: Gm15/Gm8 = 21/14 (+50%), Gm0/Gm8 = 6/14 (-57%), and a step
+* above code 8 moves tau by 1/(15 + n), 6.7% or less.
+* Segments of 13.39 um (10.04 um for the trim3 slice) because the kit's models stop at 20 um;
+* wells on the shared tail.
+* base slice, 6 units: l = 160.6/6 = 26.8
+xppb0 dr inp ppb_1 tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xppb1 ppb_1 inp tm tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpnb0 dl inn pnb_1 tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpnb1 pnb_1 inn tm tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* trim3 slice, 8 units: l = 20.1
+xpp30 dp3 inp pp3_1 tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10.04 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpp31 pp3_1 inp tm tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10.04 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpn30 dn3 inn pn3_1 tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10.04 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpn31 pn3_1 inn tm tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10.04 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* trim2 slice, 4 units: l = 40.2
+xpp20 dp2 inp pp2_1 tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpp21 pp2_1 inp pp2_2 tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpp22 pp2_2 inp tm tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpn20 dn2 inn pn2_1 tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpn21 pn2_1 inn pn2_2 tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpn22 pn2_2 inn tm tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* trim1 slice, 2 units: l = 80.3
+xpp10 dp1 inp pp1_1 tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpp11 pp1_1 inp pp1_2 tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpp12 pp1_2 inp pp1_3 tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpp13 pp1_3 inp pp1_4 tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpp14 pp1_4 inp pp1_5 tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpp15 pp1_5 inp tm tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpn10 dn1 inn pn1_1 tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpn11 pn1_1 inn pn1_2 tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpn12 pn1_2 inn pn1_3 tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpn13 pn1_3 inn pn1_4 tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpn14 pn1_4 inn pn1_5 tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpn15 pn1_5 inn tm tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* trim0 slice, 1 unit: l = 160.6
+xpp00 dp0 inp pp0_1 tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpp01 pp0_1 inp pp0_2 tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpp02 pp0_2 inp pp0_3 tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpp03 pp0_3 inp pp0_4 tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpp04 pp0_4 inp pp0_5 tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpp05 pp0_5 inp pp0_6 tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpp06 pp0_6 inp pp0_7 tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpp07 pp0_7 inp pp0_8 tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpp08 pp0_8 inp pp0_9 tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpp09 pp0_9 inp pp0_10 tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpp010 pp0_10 inp pp0_11 tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpp011 pp0_11 inp tm tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpn00 dn0 inn pn0_1 tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpn01 pn0_1 inn pn0_2 tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpn02 pn0_2 inn pn0_3 tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpn03 pn0_3 inn pn0_4 tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpn04 pn0_4 inn pn0_5 tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpn05 pn0_5 inn pn0_6 tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpn06 pn0_6 inn pn0_7 tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpn07 pn0_7 inn pn0_8 tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpn08 pn0_8 inn pn0_9 tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpn09 pn0_9 inn pn0_10 tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpn010 pn0_10 inn pn0_11 tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpn011 pn0_11 inn tm tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* trim3 slice, 8 units
-xpps30 dr inp pps3_1 t3 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpps31 pps3_1 inp t3 t3 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpns30 dl inn pns3_1 t3 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpns31 pns3_1 inn t3 t3 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Auxiliary pair on its own tail, sliced like the main pair on trim3 and trim2 (faults 13 and 19):
+* a fixed part a0 for the base and the low bits and slices a3 = a0 and a2 = a0/2 by W/L, so
+* Gm/gm_aux runs from 7.3 to 10.5 over the codes (7.3 at code 0, 8.6 at 8, 10.5 at 7 and 10.2 at 15,
+* tt) where a fixed tail gave 6 to 13.5; three tail units gave 5.5 to 7.9.
+* a0: l = 47.25, in weak inversion at 4 nA a side
+xpa0p0 dr azp pa0p_1 ta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpa0p1 pa0p_1 azp pa0p_2 ta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpa0p2 pa0p_2 azp ta ta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpa0n0 dl azn pa0n_1 ta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpa0n1 pa0n_1 azn pa0n_2 ta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpa0n2 pa0n_2 azn ta ta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* a3: as a0
+xpa3p0 da3p azp pa3p_1 ta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpa3p1 pa3p_1 azp pa3p_2 ta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpa3p2 pa3p_2 azp ta ta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpa3n0 da3n azn pa3n_1 ta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpa3n1 pa3n_1 azn pa3n_2 ta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpa3n2 pa3n_2 azn ta ta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* a2: l = 94.5, half of a0
+xpa2p0 da2p azp pa2p_1 ta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpa2p1 pa2p_1 azp pa2p_2 ta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpa2p2 pa2p_2 azp pa2p_3 ta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpa2p3 pa2p_3 azp pa2p_4 ta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpa2p4 pa2p_4 azp pa2p_5 ta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpa2p5 pa2p_5 azp ta ta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpa2n0 da2n azn pa2n_1 ta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpa2n1 pa2n_1 azn pa2n_2 ta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpa2n2 pa2n_2 azn pa2n_3 ta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpa2n3 pa2n_3 azn pa2n_4 ta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpa2n4 pa2n_4 azn pa2n_5 ta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpa2n5 pa2n_5 azn ta ta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* trim2 slice, 4 units
-xpps20 dr inp pps2_1 t2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpps21 pps2_1 inp pps2_2 t2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpps22 pps2_2 inp pps2_3 t2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpps23 pps2_3 inp t2 t2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpns20 dl inn pns2_1 t2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpns21 pns2_1 inn pns2_2 t2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpns22 pns2_2 inn pns2_3 t2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpns23 pns2_3 inn t2 t2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* trim1 slice, 2 units
-xpps10 dr inp pps1_1 t1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpps11 pps1_1 inp pps1_2 t1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpps12 pps1_2 inp pps1_3 t1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpps13 pps1_3 inp pps1_4 t1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpps14 pps1_4 inp pps1_5 t1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpps15 pps1_5 inp pps1_6 t1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpps16 pps1_6 inp pps1_7 t1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpps17 pps1_7 inp t1 t1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpns10 dl inn pns1_1 t1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpns11 pns1_1 inn pns1_2 t1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpns12 pns1_2 inn pns1_3 t1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpns13 pns1_3 inn pns1_4 t1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpns14 pns1_4 inn pns1_5 t1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpns15 pns1_5 inn pns1_6 t1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpns16 pns1_6 inn pns1_7 t1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpns17 pns1_7 inn t1 t1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* trim0 slice, 1 unit
-xpps00 dr inp pps0_1 t0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpps01 pps0_1 inp pps0_2 t0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpps02 pps0_2 inp pps0_3 t0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpps03 pps0_3 inp pps0_4 t0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpps04 pps0_4 inp pps0_5 t0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpps05 pps0_5 inp pps0_6 t0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpps06 pps0_6 inp pps0_7 t0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpps07 pps0_7 inp pps0_8 t0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpps08 pps0_8 inp pps0_9 t0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpps09 pps0_9 inp pps0_10 t0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpps010 pps0_10 inp pps0_11 t0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpps011 pps0_11 inp pps0_12 t0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpps012 pps0_12 inp pps0_13 t0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpps013 pps0_13 inp pps0_14 t0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpps014 pps0_14 inp pps0_15 t0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpps015 pps0_15 inp t0 t0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpns00 dl inn pns0_1 t0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpns01 pns0_1 inn pns0_2 t0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpns02 pns0_2 inn pns0_3 t0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpns03 pns0_3 inn pns0_4 t0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpns04 pns0_4 inn pns0_5 t0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpns05 pns0_5 inn pns0_6 t0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpns06 pns0_6 inn pns0_7 t0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpns07 pns0_7 inn pns0_8 t0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpns08 pns0_8 inn pns0_9 t0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpns09 pns0_9 inn pns0_10 t0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpns010 pns0_10 inn pns0_11 t0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpns011 pns0_11 inn pns0_12 t0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpns012 pns0_12 inn pns0_13 t0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpns013 pns0_13 inn pns0_14 t0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpns014 pns0_14 inn pns0_15 t0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpns015 pns0_15 inn t0 t0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* auxiliary pair, 2 units, one tenth of the main gm at code 8
-xpap0 dr azp pap_1 ta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpap1 pap_1 azp pap_2 ta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpap2 pap_2 azp pap_3 ta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpap3 pap_3 azp pap_4 ta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpap4 pap_4 azp pap_5 ta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpap5 pap_5 azp pap_6 ta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpap6 pap_6 azp pap_7 ta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpap7 pap_7 azp ta ta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpan0 dl azn pan_1 ta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpan1 pan_1 azn pan_2 ta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpan2 pan_2 azn pan_3 ta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpan3 pan_3 azn pan_4 ta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpan4 pan_4 azn pan_5 ta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpan5 pan_5 azn pan_6 ta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpan6 pan_6 azn pan_7 ta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpan7 pan_7 azn ta ta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=18.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* tail sources, 10 nA unit devices repeated because a wider pfet_01v8 does not scale
-* (narrow-width effect: w=12 l=4 gave 26 nA where twelve units give 120 nA)
-xqtb0 tb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqtb1 tb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqtb2 tb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqtb3 tb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqtb4 tb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqtb5 tb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqtb6 tb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqtb7 tb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqtb8 tb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqtb9 tb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqtb10 tb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqtb11 tb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqt30 t3 g3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqt31 t3 g3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqt32 t3 g3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqt33 t3 g3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqt34 t3 g3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqt35 t3 g3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqt36 t3 g3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqt37 t3 g3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqt20 t2 g2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqt21 t2 g2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqt22 t2 g2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqt23 t2 g2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqt10 t1 g1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqt11 t1 g1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqt00 t0 g0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Tail sources: 10 nA unit devices repeated, because a wider pfet_01v8 does not mirror a unit
+* (narrow-width effect: w=12 l=4 gave 26 nA where twelve units give 120 nA).
+* Main tail: two units for each of the 21 pair units, 420 nA at every code.
+xqtm0 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqtm1 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqtm2 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqtm3 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqtm4 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqtm5 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqtm6 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqtm7 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqtm8 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqtm9 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqtm10 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqtm11 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqtm12 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqtm13 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqtm14 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqtm15 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqtm16 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqtm17 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqtm18 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqtm19 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqtm20 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqtm21 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqtm22 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqtm23 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqtm24 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqtm25 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqtm26 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqtm27 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqtm28 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqtm29 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqtm30 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqtm31 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqtm32 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqtm33 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqtm34 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqtm35 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqtm36 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqtm37 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqtm38 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqtm39 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqtm40 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqtm41 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* auxiliary tail: two units, 20 nA, of which a0 takes 2/5
 xqta0 ta vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqta1 ta vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* trim bits steer each slice's tail gate to vbp, or to vdd to turn it off. The steering devices are
-* 2 um long because minimum switches leak several nA into vbp at ff and 70 C
-xib0p tb0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xib0n tb0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsb0n vbp trim0 g0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsb0p vbp tb0 g0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xub0 g0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xib1p tb1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xib1n tb1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsb1n vbp trim1 g1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsb1p vbp tb1 g1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xub1 g1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xib2p tb2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xib2n tb2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsb2n vbp trim2 g2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsb2p vbp tb2 g2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xub2 g2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Drain steering: each slice side goes to its load when its bit is 1 and to the dump when it is 0.
+* Minimum nMOS switches: both ends sit near 0.4 V, so the on switch has 1.4 V of drive and the
+* off one has no drain-source voltage to leak with.
 xib3p tb3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xib3n tb3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsb3n vbp trim3 g3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsb3p vbp tb3 g3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xub3 g3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsp3l dp3 trim3 dr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsp3d dp3 tb3 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsn3l dn3 trim3 dl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsn3d dn3 tb3 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xib2p tb2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xib2n tb2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsp2l dp2 trim2 dr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsp2d dp2 tb2 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsn2l dn2 trim2 dl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsn2d dn2 tb2 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xib1p tb1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xib1n tb1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsp1l dp1 trim1 dr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsp1d dp1 tb1 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsn1l dn1 trim1 dl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsn1d dn1 tb1 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xib0p tb0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xib0n tb0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsp0l dp0 trim0 dr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsp0d dp0 tb0 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsn0l dn0 trim0 dl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsn0d dn0 tb0 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsa3pl da3p trim3 dr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsa3pd da3p tb3 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsa3nl da3n trim3 dl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsa3nd da3n tb3 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsa2pl da2p trim2 dr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsa2pd da2p tb2 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsa2nl da2n trim2 dl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsa2nd da2n tb2 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* nmos loads w=1.26 against mirrors w=0.42 give B = 1/3; l = 71 um puts them near gm/id of 8
-xnld0 dl dl nld_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=17.8 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xnld1 nld_1 dl nld_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=17.8 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xnld2 nld_2 dl nld_3 vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=17.8 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xnld3 nld_3 dl vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=17.8 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xnrd0 dr dr nrd_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=17.8 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xnrd1 nrd_1 dr nrd_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=17.8 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xnrd2 nrd_2 dr nrd_3 vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=17.8 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xnrd3 nrd_3 dr vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=17.8 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xnlm0 nl dl nlm_1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=17.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnlm1 nlm_1 dl nlm_2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=17.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnlm2 nlm_2 dl nlm_3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=17.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnlm3 nlm_3 dl vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=17.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnrm0 nr dr nrm_1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=17.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnrm1 nrm_1 dr nrm_2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=17.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnrm2 nrm_2 dr nrm_3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=17.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnrm3 nrm_3 dr vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=17.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Dump: two diodes like the loads, so the dumped drains sit near the load-diode voltage
+xndp10 dump dump ndp1_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=17.75 nf=4 ad=0.4872 as=0.4872 pd=3.55 ps=3.55
+xndp11 ndp1_1 dump vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=17.75 nf=4 ad=0.4872 as=0.4872 pd=3.55 ps=3.55
+xndp20 dump dump ndp2_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=17.75 nf=4 ad=0.4872 as=0.4872 pd=3.55 ps=3.55
+xndp21 ndp2_1 dump vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=17.75 nf=4 ad=0.4872 as=0.4872 pd=3.55 ps=3.55
 
-* nmos cascodes, wide so that they sit in weak inversion and leave the mirrors about 0.3 V
-xncl pg vcn nl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xncr out vcn nr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* nMOS loads of four fingers against mirrors of one, B = 1/4, the smallest B that the 4 uW leaves
+* with every slice on. l = 35.5 um: at 71 um the mirror left saturation at code 15 (trim_up 32%)
+xnld0 dl dl nld_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=17.75 nf=4 ad=0.4872 as=0.4872 pd=3.55 ps=3.55
+xnld1 nld_1 dl vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=17.75 nf=4 ad=0.4872 as=0.4872 pd=3.55 ps=3.55
+xnrd0 dr dr nrd_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=17.75 nf=4 ad=0.4872 as=0.4872 pd=3.55 ps=3.55
+xnrd1 nrd_1 dr vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=17.75 nf=4 ad=0.4872 as=0.4872 pd=3.55 ps=3.55
+xnlm0 nl dl nlm_1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=17.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnlm1 nlm_1 dl vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=17.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnrm0 nr dr nrm_1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=17.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnrm1 nrm_1 dr vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=17.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* pmos return mirror, l = 80 um for gm/id near 4, cascoded
-xpmd0 pa pg pmd_1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpmd1 pmd_1 pg pmd_2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpmd2 pmd_2 pg pmd_3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpmd3 pmd_3 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpmo0 pb pg pmo_1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpmo1 pmo_1 pg pmo_2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpmo2 pmo_2 pg pmo_3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpmo3 pmo_3 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpcd pg vcp pa vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpco out vcp pb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* nMOS cascodes, wide for weak inversion: a longer one (l = 16) raised its vgs, pushed the mirror
+* towards triode and lost 2.7 dB of gain
+xncl pg vcn nl vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xncr out vcn nr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* cascode bias from replicas of the mirror stacks at the output branch's current density, so each
-* cascode gate sits one mirror vgs from its rail and the mirror keeps that vgs less the cascode's
+* pMOS return mirror, l = 120 um for gm/id near 3.4: lower gm/id than the first cut's 4 for noise,
+* its gate still 0.39 V above ground at 1.62 V, and its pole above 25 kHz; cascoded
+xpmd0 pa pg pmd_1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpmd1 pmd_1 pg pmd_2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpmd2 pmd_2 pg pmd_3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpmd3 pmd_3 pg pmd_4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpmd4 pmd_4 pg pmd_5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpmd5 pmd_5 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpmo0 pb pg pmo_1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpmo1 pmo_1 pg pmo_2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpmo2 pmo_2 pg pmo_3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpmo3 pmo_3 pg pmo_4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpmo4 pmo_4 pg pmo_5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpmo5 pmo_5 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpcd pg vcp pa vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpco out vcp pb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* Cascode bias from replicas of the mirror stacks. The nMOS replica runs at 50 nA in 1.5 times the
+* mirror's length, so vcn sits above a mirror vgs and the mirror keeps 0.27 to 0.32 V, which still
+* leaves the output its 0.39 V floor (a replica of the mirror's own length left it 0.25 V)
 xqcn0 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqcn1 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqcn2 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqcn3 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnrp0 vcn vcn nrp_1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=17.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnrp1 nrp_1 vcn nrp_2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=17.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnrp2 nrp_2 vcn nrp_3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=17.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnrp3 nrp_3 vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=17.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnsp0 vcp vcn nsp_1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=17.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnsp1 nsp_1 vcn nsp_2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=17.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnsp2 nsp_2 vcn nsp_3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=17.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnsp3 nsp_3 vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=17.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xprp0 vcp vcp prp_1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xprp1 prp_1 vcp prp_2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xprp2 prp_2 vcp prp_3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xprp3 prp_3 vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqcn4 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnrp0 vcn vcn nrp_1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=17.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnrp1 nrp_1 vcn nrp_2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=17.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnrp2 nrp_2 vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=17.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnsp0 vcp vcn nsp_1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=17.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnsp1 nsp_1 vcn nsp_2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=17.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnsp2 nsp_2 vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=17.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xprp0 vcp vcp prp_1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xprp1 prp_1 vcp prp_2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xprp2 prp_2 vcp prp_3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xprp3 prp_3 vcp prp_4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xprp4 prp_4 vcp prp_5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xprp5 prp_5 vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends

@@ -57,13 +57,28 @@ def conversions(table, vdd):
     return found
 
 
-def main():
+def drift_volts(log_text):
+    """The standby bench's vaz drift (V) from its run log."""
+    found = [line.split("=", 1)[1] for line in log_text.splitlines() if line.strip().startswith("vaz_drift_v")]
+    if not found:
+        raise ValueError("the run log has no vaz_drift_v")
+    return float(found[-1])
+
+
+def main(arguments):
+    """Arguments: the number of results expected (default 4) and, for the standby bench, the least vaz drift (V)."""
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    expected = int(arguments[0]) if arguments else EXPECTED_RESULTS
+    if len(arguments) > 1:
+        drift = drift_volts((folder / "run.log").read_text())
+        print(f"vaz_drift_v = {drift:.4g}")
+        if not drift >= float(arguments[1]):
+            raise ValueError(f"vaz drifted by {drift:.4g} V during the standby, less than {arguments[1]} V")
     table = waves.read_table(folder / "function_wave.txt")
     results = conversions(table, vdd)
-    if len(results) < EXPECTED_RESULTS:
-        raise ValueError(f"{len(results)} valid results after trim, {EXPECTED_RESULTS} expected")
+    if len(results) < expected:
+        raise ValueError(f"{len(results)} valid results after trim, {expected} expected")
     worst = 0
     for number, (sample, sign, code, _) in enumerate(results, 1):
         error = error_counts(sample, sign, code)
@@ -78,7 +93,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (KeyError, OSError, ValueError) as error:
         print(f"error: function codes: {error}", file=sys.stderr)
         sys.exit(1)

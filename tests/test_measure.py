@@ -100,12 +100,22 @@ def test_excess_factor_of_a_known_white_spectrum():
 
 
 def test_budget_terms_match_hand_figures():
-    terms = noise_budget.budget(2.9, 343.15, 5.0)
+    terms = noise_budget.budget(2.9, 343.15, 5.0, 0.1)
     assert terms["vn_sampling_uv"] == pytest.approx(30.8, abs=0.1)
     assert terms["vn_regeneration_uv"] == pytest.approx(30.8 * math.sqrt(2.9), abs=0.2)
     assert terms["vn_autozero_uv"] == pytest.approx(30.8 * math.sqrt(2.9 * 0.1 * 5 / 1.5), abs=0.2)
     total = math.sqrt(sum(terms[name] ** 2 for name in terms if name != "vn_uv"))
     assert terms["vn_uv"] == pytest.approx(total)
+
+
+def test_mirror_poles_of_a_known_ota_are_found():
+    frequency = np.logspace(2, 7, 101)
+    gm = noise_budget.mirror_model(frequency, 150e-9, 2.0e5, 4.0e4)
+    load_hz, return_hz = noise_budget.mirror_poles(frequency, gm)
+    assert load_hz == pytest.approx(2.0e5, rel=1e-3)
+    assert return_hz == pytest.approx(4.0e4, rel=1e-3)
+    with pytest.raises(ValueError):
+        noise_budget.mirror_poles(frequency, gm * (1 + 0.3j * (frequency > 1e4)))
 
 
 def test_noise_inputs_that_are_missing_or_garbled_fail(tmp_path):

@@ -12,6 +12,18 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **Gain was 68.6 dB.** Cascodes of w=2 l=1 were too short for the output resistance that 80 dB needs (ota bench, tt). They are now w=4 l=4, which gives 75 dB at tt and 69 dB at ff_hot. The 80 dB target of the offset budget is not met yet.
 
+**Trim by slice length moved tau by less than Gm.** The first cut switched each slice's tail and scaled the slices by length, so code 15 added 0.28 to 0.44 pF of gate on va and gave only 23.6% more regeneration Gm than code 8 (convert bench, tt). Every slice now runs at every code on one shared tail, and its trim bit steers its drain currents into the loads or into a dump of two load-like diodes, so the gate on va does not change with the code. With a base of 6 units and steps of 1, tau on the whole converter runs from 71.6 us at code 1 to 25.0 us at code 15, 35.8 us at code 8 (convert bench by hand, tt, schematic core), and the spread of tau at code 8 over the corners narrowed from 33 to 57 us to 28.6 to 45.4 us, so the search chose codes 4, 7 and 10 with codes to spare at both ends.
+
+**The mirrors left saturation at code 15, and trim_up read 32%.** With loads of l = 71 um the nMOS mirror sat 0.25 V beside its cascode and its gate rose with the steered current, so Gm at code 15 was 20.7 against 23.5 expected (ota bench, tt). The loads and mirrors are now 35.5 um long, and the cascode bias replica is 1.5 times the mirror's length at 50 nA, which leaves the mirror 0.27 to 0.32 V and the output its 0.39 V floor. trim_up is 47%, 48% and 46% in DC at tt, ss_cold and ff_hot, and 43% on tau at tt, against the 50% planned. A longer replica (l = 71 or 106 um with the longer mirrors) lifted the mirror's source to 0.35 to 0.43 V, above the output floor, and was not kept.
+
+**A longer cascode lost gain.** Cascodes of w=8 l=16 raised their own vgs, pushed the mirror towards triode and gave 2.7 dB less than w=8 l=8 (ota bench by hand, tt). Gain is 77.7 dB at tt, 79.0 dB at ss_cold and 75.2 dB at ff_hot, against the 80 dB of the offset budget.
+
+**Gm flatness at ss_cold is held by the tail's headroom.** At 1.62 V and 0 C the shared tail sits 0.10 V below vdd when the input is at 0.6 V. With an ideal tail the pair alone loses 4.2% at +-100 mV, and the real tail adds 2.2% at the top of the window (ota bench by hand, ss_cold). Pair units of l = 132, 161, 189, 227 and 240 um gave 6.1, 5.8, 6.5, 9.8 and 11.6% at ss_cold, so 160.6 um is kept: 3.5% at tt, 5.7% at ss_cold and 3.0% at ff_hot with the present mirrors (held output, by hand). A tail of wider units does not help, since it already runs in weak inversion at 0.1 V.
+
+**The auxiliary gm now follows the code.** The auxiliary pair is a fixed part and two slices on trim3 and trim2 on one tail of two units, so Gm/gm_aux runs from 7.3 to 10.5 over the codes (ota bench by hand, tt; 8.5 at code 8 in the noise bench at 70 C). Three tail units gave 5.5 to 7.9. The auto-zero residual after one whole frame is 0.67% at tt (loop bench), so C_AZ stays at 1.5 pF.
+
+**Noise rose to 122 uV.** The noise bench gives xi = 10.3 at tt and 70 C against 6.8 in the first cut: regeneration 99, auto-zero 62, sampling 31 and cm 16 uV. The shorter nMOS mirrors run at a higher gm/Id, the pair's lower gm/Id (for flatness) raises every term against it, and the auxiliary pair's higher share adds to the auto-zero term. The load pole is 251 kHz and the return mirror's 37 kHz, fitted to the OTA's Gm against frequency. A return mirror of l = 160 um, for a lower gm/Id, left its gate 0.39 V above ground at ss_cold, too little for the cascode beside it, and longer nMOS mirrors broke the output floor (above), so the row stays listed. The auto-zero term is set by tau_AZ alone, since it is xi kT/(Gm tau_AZ): with the auto-zero residual held to 1% a frame it cannot fall below about 50 uV, whatever C_AZ is.
+
 ## Benches
 
 **A whole-converter frame took 180 s of CPU.** With reltol of 1e-4 a 450 us run of the function deck took 30,878 time points (profile with rusage). reltol of 1e-3 halves the points, and the converter decks use it with gear integration. KLU took a further third off (808 against 1183 s for three frames at tt), and the transient decks use it, except the power deck: with KLU its operating point failed through gmin and source stepping, ngspice fell back to a transient operating point, and the run had not ended after 15 minutes of CPU, where it ends in about 3 minutes with the sparse solver. The offset bench checks its own tolerance: reltol of 1e-3 moved vos by 0.9 uV against 1e-4 at tt and 70 C without mismatch (30.2 against 29.3 uV), a thirtieth of its margin. The function and convert benches have not been run with reltol or the step halved.
@@ -25,7 +37,9 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **The loop bench read a loop gain of 0 dB.** A 1 MH break inductor was a short against the auxiliary input's impedance at 0.01 Hz. It is now 1e15 H, with the sweep from 0.1 Hz.
 
-**Tau misses at ss_cold.** In regeneration, code 15 gives only 23.6% more Gm than code 8 at tt and bit 0 only 0.8 to 2.4%, against 35% and 5% by design (convert bench, tau against code), although the ota bench's DC trim_up is 30 to 35%. At ss_cold code 8 gives 56.6 us and code 15 only 44.7 us, against 43.2 us. The cause is not checked yet. A likely one is the gate capacitance of the long series stacks on va, which grows as slices turn on, so that tau = (C_A + C_par)/Gm moves less than Gm. This is open.
+**Tau missed at ss_cold.** In the first cut code 15 gave only 23.6% more Gm than code 8 in regeneration, and ss_cold reached only 44.7 us. The cause was the slices' gate on va, which grew with the code; drain steering mended it (OTA, above).
+
+**tau was characterised without the comparators.** The convert bench now grows a 4 mV sample on eritau_analog with both comparators strobing on both edges, as in the search frames, at codes 1, 4, 8, 12 and 15, and at the chosen code when it is not among them. Codes 9 and 10 were dropped to save CPU time once the extracted core made every run a quarter longer; with them, bits 0 and 1 moved tau by 5.6% and 11.3% at tt (33.8 and 31.8 us against 35.8 us at code 8). Each run stops when va passes cm + 1.1 (tap16 - cm) ("stop when" in ngspice takes a node against a level, not an expression of two nodes, which first let every run go to its end). Seven codes took 190 to 300 s of CPU a corner with the schematic core.
 
 **The start-up search chose the wrong code.** In the first cut the search chose codes 2, 10 and 8 at tt, ss_cold and ff_hot, where tau is nearest 40 us at 9, 15 and 4, because the comparators decided by the time step (see below). With the repaired comparator it chose 9, 15 and 4 (function bench, CI). At tt it read +-1 mV as 75 and -75 and +-80 mV as 4 and -4. At ss_cold tau at code 15 is still 44.7 us, so +-1 mV read 82 and -83. At ff_hot +1 mV read sign 0, code 79 and -1 mV code 70, 153 counts off, which no single offset explains. That case is open.
 
@@ -58,6 +72,14 @@ The fix is in the circuit. Each decide node, each side of the SR latch and each 
 **The bias started without its start-up circuit.** During the supply ramp pbias lagged vdd through xnwide's drain capacitance, which started the core (about 45 us at ff_hot). A 1 pF MIM from pbias to vdd keeps the core gates on vdd during supply steps, so the start-up circuit is what starts the bias.
 
 **The ladder's cm took 44 us to recover from the 5 pF dump.** The first decoupling (10 pF on cm and 5 pF on each threshold) was too large against the 250 kOhm source. It is now 6.3 pF on cm and 2 pF on each threshold, and cm recovers in 25 to 37 us, well before the next auto-zero ends.
+
+**The standby bench read -1 mV twice.** Its +1 mV was set 50 us into the frame before the first conversion, and that frame only auto-zeroes. Each value is now set 50 us into its own frame, before its sample phase.
+
+## Layout
+
+**The drawn core added 300 uV of offset.** With the extracted core the offset bench read 346 uV where the schematic core reads 37 uV (tt, 70 C, no mismatch, by hand). Deleting groups of coupling capacitors from the extraction showed the phase lines at fault, and among them smp and smpb (374 uV with only their couplings kept, 130 uV with only their couplings to vsel). smp and the select switch open on the same edge, so vsel floats while the sample switch turns off, and the skewed smp and smpb edges kick it through about 3.5 fF each.
+
+**The extracted core costs a quarter more CPU.** A tau run at code 8 took 34.4 s with the extracted core against 27.4 s with the schematic (tt). Dropping the 1,148 coupling capacitors under 1 fF saved nothing; the added time points and the drawn devices' own diffusions account for it. The kit's MIM units extract with 55 fF each between their plates besides the device, 219 fF of the 409 fF of wiring on va, which lengthens tau by about 4% at every code.
 
 ## Controller
 
