@@ -2,8 +2,9 @@ eritau standby: conversions of +1 and -1 mV after a standby that left vaz 0.5 V 
 .include ../cells/eritau_analog.spice
 .include controller.inc
 
-* the code that the start-up search chooses at ff_hot (function bench), set through trim_ovr
-.param code = 4
+* the code that the start-up search chose at ff_hot with the drawn core (function bench, CI of the
+* drain-steered OTA), set through trim_ovr: a wrong code misreads +-1 mV by its tau error
+.param code = 5
 
 vdd vdd 0 {vdd}
 vref vref_src 0 {vref}

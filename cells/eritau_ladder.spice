@@ -73,9 +73,9 @@ xr55 upper1 high vss sky130_fd_pr__res_high_po w=0.35 l=30.5 $ unit, 31 kohm
 
 * decoupling
 xccm0 cm vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ four units of 3.9 pF: 15.5 pF for the kT/C of cm
-xccm1 cm vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ in the noise budget (18 uV at 70 C); recovery from
-xccm2 cm vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ the 5 pF dump must end before az opens, 140 us
-xccm3 cm vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ or more after it
+xccm1 cm vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ in the noise budget (16 uV at 70 C); cm recovers from
+xccm2 cm vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ the 5 pF dump in 47 us (tt), well before az opens,
+xccm3 cm vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 140 us or more after it
 xcvthp vthp vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF against comparator kickback
 xcvthn vthn vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF against comparator kickback
 

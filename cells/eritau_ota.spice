@@ -3,12 +3,12 @@
 * Main pMOS pair: a base slice and four binary slices on one tail, all at one current density, so
 * their currents split by W/L and Gm is linear in the code. Every slice is on at every code; its
 * trim bit steers its drain currents into the loads (dl, dr) or into the dump, so the gate
-* capacitance on inp does not depend on the code (fault 11 of the review).
+* capacitance on inp does not depend on the code.
 * Unit: w=0.42 l=160.6 um at 10 nA a side. Longer units flatten Gm over +-100 mV at tt but raise
 * the tail node until the tails leave saturation at 1.62 V and 0 C (l = 189 to 240 um: ss_cold
 * 6.5 to 11.6%), shorter ones bend the pair itself; 160.6 um is the best at ss_cold (design notes).
-* Base 6 units and steps of 1 unit: Gm15/Gm8 = 21/14 (+50%), Gm0/Gm8 = 6/14 (-57%), and a step
-* above code 8 moves tau by 1/(15 + n), 6.7% or less.
+* Base 6 units and steps of 1 unit: by W/L Gm15/Gm8 = 21/14 (+50%) and Gm0/Gm8 = 6/14 (-57%), and a
+* step above code 8 moves tau by 1/(15 + n), 6.7% or less.
 * Segments of 13.39 um (10.04 um for the trim3 slice) because the kit's models stop at 20 um;
 * wells on the shared tail.
 * base slice, 6 units: l = 160.6/6 = 26.8
@@ -67,10 +67,10 @@ xpn09 pn0_9 inn pn0_10 tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 a
 xpn010 pn0_10 inn pn0_11 tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpn011 pn0_11 inn tm tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=13.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Auxiliary pair on its own tail, sliced like the main pair on trim3 and trim2 (faults 13 and 19):
+* Auxiliary pair on its own tail, sliced like the main pair on trim3 and trim2:
 * a fixed part a0 for the base and the low bits and slices a3 = a0 and a2 = a0/2 by W/L, so
-* Gm/gm_aux runs from 7.3 to 10.5 over the codes (7.3 at code 0, 8.6 at 8, 10.5 at 7 and 10.2 at 15,
-* tt) where a fixed tail gave 6 to 13.5; three tail units gave 5.5 to 7.9.
+* Gm/gm_aux runs from 7.3 to 10.5 over the codes and corners (7.3 at code 0, 8.6 at 8, 10.4 at 7 and
+* 10.2 at 15, tt) where a fixed tail gave 6 to 13.5; three tail units gave 5.5 to 7.9.
 * a0: l = 47.25, in weak inversion at 4 nA a side
 xpa0p0 dr azp pa0p_1 ta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpa0p1 pa0p_1 azp pa0p_2 ta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -149,8 +149,8 @@ xqta0 ta vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=
 xqta1 ta vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Drain steering: each slice side goes to its load when its bit is 1 and to the dump when it is 0.
-* Minimum nMOS switches: both ends sit near 0.4 V, so the on switch has 1.4 V of drive and the
-* off one has no drain-source voltage to leak with.
+* Minimum nMOS switches: both ends sit near 0.6 V, so the on switch has 1.2 V of drive and the off
+* one sees only the 60 mV between load and dump.
 xib3p tb3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xib3n tb3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsp3l dp3 trim3 dr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -190,8 +190,7 @@ xndp11 ndp1_1 dump vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=17.75 nf=4 ad=0.
 xndp20 dump dump ndp2_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=17.75 nf=4 ad=0.4872 as=0.4872 pd=3.55 ps=3.55
 xndp21 ndp2_1 dump vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=17.75 nf=4 ad=0.4872 as=0.4872 pd=3.55 ps=3.55
 
-* nMOS loads of four fingers against mirrors of one, B = 1/4, the smallest B that the 4 uW leaves
-* with every slice on. l = 35.5 um: at 71 um the mirror left saturation at code 15 (trim_up 32%)
+* nMOS loads of four fingers against mirrors of one, B = 1/4, with two tail units for each pair unit. l = 35.5 um: at 71 um the mirror left saturation at code 15 (trim_up 32%)
 xnld0 dl dl nld_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=17.75 nf=4 ad=0.4872 as=0.4872 pd=3.55 ps=3.55
 xnld1 nld_1 dl vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=17.75 nf=4 ad=0.4872 as=0.4872 pd=3.55 ps=3.55
 xnrd0 dr dr nrd_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=17.75 nf=4 ad=0.4872 as=0.4872 pd=3.55 ps=3.55
@@ -206,8 +205,8 @@ xnrm1 nrm_1 dr vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=17.75 ad=0.1218 as=0
 xncl pg vcn nl vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xncr out vcn nr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* pMOS return mirror, l = 120 um for gm/id near 3.4: lower gm/id than the first cut's 4 for noise,
-* its gate still 0.39 V above ground at 1.62 V, and its pole above 25 kHz; cascoded
+* pMOS return mirror, l = 120 um, longer than the first cut's 80 um for a lower gm/id. At 160 um its
+* gate fell to 0.39 V at ss_cold, too low for the nMOS cascode below it; its pole is 37 kHz (tt)
 xpmd0 pa pg pmd_1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpmd1 pmd_1 pg pmd_2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpmd2 pmd_2 pg pmd_3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

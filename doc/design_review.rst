@@ -118,49 +118,60 @@ Results name the bench and corner; "sim" runs were made with ``signoff sim`` and
        rises by 35%.
      - misses tau
      - Drain-steering slices that stay on at every code (plan).
-     - Not built yet. The tau row stays listed.
+     - Built. convert bench, extracted core: tau at the chosen code 38.7, 40.0 and 40.9 us at tt, ss_cold and
+       ff_hot (CI of 3b09962), tau row met. It characterises codes 1, 4, 8, 12 and 15 only, so bits 0 and 1 are
+       not seen alone in CI; a by-hand run at tt saw them move tau by 5.6 and 11.3%.
    * - 12
      - tau at code 8 runs from 33 to 57 us over the corners, beyond the trim's reach at ss_cold.
      - misses tau
      - Trim of +50% and -30% measured on tau, or a bias that narrows the spread (plan).
-     - Not built yet. The tau row stays listed.
+     - Trim of -57% and +47% in DC, +43% on tau at tt (by hand), short of +50%. tau at code 8 now spans 28.6 to
+       45.4 us over the corners (schematic core, by hand), and the search chose codes 5 to 11 of 1 to 15 (CI).
    * - 13
      - The auxiliary tail is fixed, so Gm/gm_aux is 13.5 at code 15 and the output must reach its floor during
        auto-zero for a 3-sigma part.
      - margin too thin
      - Auxiliary tail sliced on the trim bits (plan).
-     - Not built yet; the offset bench at ss_cold with mismatch is listed.
+     - Built as case 19. The offset bench at ss_cold with mismatch, printing the lowest output during auto-zero,
+       is not built yet.
    * - 14
      - xi is 6.8, so the noise estimate is 100 uV against 80.
      - misses noise
-     - Lower mirror gm/Id, smaller B, larger C_AZ and C_cm (plan).
-     - Not built yet. The noise row stays listed.
+     - Lower mirror gm/ID, smaller B, larger C_AZ and C_cm (plan).
+     - B is 1/4 and C_cm 15.5 pF, C_AZ stays 1.5 pF. Noise rose to 121.5 to 124.2 uV, xi 10.3 to 10.8 (noise
+       bench, CI of 3b09962); two attempts broke the headroom (design notes). Listed.
    * - 15
      - The convert bench characterises tau on the core alone, without the comparators on va.
      - misses tau
      - Characterise on eritau_analog with the comparators strobing (plan).
-     - Not built yet: convert_tau still holds the strobes low, with both comparators loading va.
+     - Built: convert_tau grows the sample on eritau_analog with both comparators strobing on both edges. The
+       function bench's search chose the convert bench's code at every corner (8, 11 and 5, CI of 3b09962).
    * - 16
      - After a standby with vaz 0.5 V off, the warm-up leaves about 1 mV of offset in the first valid frames.
      - breaks function
      - Warm-up long enough for the C_AZ chosen (plan).
-     - Not built yet; the standby variant of the function bench is listed.
+     - standby bench and row function_standby at ff_hot: 10 counts in CI of 3b09962, because it held the
+       pre-layout code 4 where the search chose 5; at code 5 it reads 2 counts (signoff sim, ff_hot), not rerun in CI. The two warm-up frames after en
+       were kept.
    * - 17
      - az closing onto the parked output pulls vaz by C_out/C_AZ of 10 vos each frame, and the offset bench does
        not see the build-up.
      - misses offset
      - Small C_out, offset measured in the repeating state (plan).
-     - Not built yet; listed as offset_repeating_state.
+     - The output switches carry dummies on their far side only (eritau_tg_a). The offset in the repeating state
+       is not built yet; listed as offset_repeating_state.
    * - 18
      - xi of 4 is out of reach at this output floor and power.
      - misses noise
      - The lowest xi the floor and 4 uW allow, with the analysis recorded (plan).
-     - Not built yet. The noise row stays listed.
+     - Analysis in the design notes: the auto-zero term is xi kT/(Gm tau_AZ), so the auto-zero residual row holds
+       it at 50 to 60 uV whatever C_AZ is. Listed.
    * - 19
      - Slicing the auxiliary tail alone does not keep gm_aux at Gm/10.
      - misses offset
      - Auxiliary pair sliced like the main pair on trim3 and trim2 (plan).
-     - Not built yet, as case 13.
+     - Built: Gm/gm_aux 7.3 to 10.5 over codes and corners (by hand), 8.4 to 8.5 at code 8 (noise bench, CI).
+       The lowest output during auto-zero at ss_cold is not printed yet.
    * - 20
      - In the search frames a decision read half a period after its strobe is read at the edge that fires the
        next strobe, and the new decision reached cmp_hi within a few ns of that edge.

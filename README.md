@@ -22,31 +22,32 @@ Eritau is a logarithmic slope ADC on SKY130 for one channel of a wearable ECG an
 
 ## Results
 
-Figures come from the schematic (with junction areas and estimated wire loads); nothing is drawn or extracted yet. Each figure names the run that made it: "CI" is the `signoff run` of `make check` on a clean clone of this revision.
+Figures come from the clean-clone CI run of commit 3b09962 ("CI"), where every deck that instantiates the core simulates its extraction (capacitance only) and the other blocks their schematics. That run ended in SIGNOFF FAIL, because function_typical and function_standby were missed and not listed.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Run |
 |---|---|---|---|---|---|---|
-| function at typical: worst code error after the trim search, +-1 and +-80 mV | 6 counts | 2 | | | met | CI |
-| function at every corner | 6 counts | 2 | 10 | 153 | not met | CI |
-| tau at the trim code | 36.8 to 43.2 us | 40.4 | 44.7 | 38.2 | not met | CI |
-| log conformity, +-2, 5, 20, 50 mV | 1.0 dB | 0.27 | 0.24 | 0.48 | met on the schematic, extracted core still to come | CI |
-| offset after auto-zero, mean and 3 sigma, 30 samples, 70 C | +-150 uV | -51 to 115 | | | met | CI |
-| noise, estimate from .noise and kT/C, 70 C | 80 uV | 100.3 | 98.6 | 102.4 | not met | CI |
-| power with the controller and the ladder, 1 mV | 4 uW | 2.70 | | | met | CI |
-| Gm flatness over +-100 mV (worse of output held and following) | 5% | 3.9 | 6.0 | 6.5 | not met | CI |
-| trim range down / up | 30% each | 40.4 / 33.6 | 41.1 / 35.3 | 39.4 / 30.1 | met | CI |
-| auto-zero loop phase margin | 50 deg | 87.9 | 88.4 | 87.3 | met | CI |
+| function at typical: worst code error after the trim search, +-1 and +-80 mV | 6 counts | 8 | | | not met | CI |
+| function at every corner | 6 counts | 8 | 2 | 1 | not met | CI |
+| tau at the trim code | 36.8 to 43.2 us | 38.7 | 40.0 | 40.9 | met | CI |
+| log conformity, +-2, 5, 20, 50 mV, extracted core | 1.0 dB | 0.27 | 0.15 | 0.68 | met | CI |
+| offset after auto-zero, mean and 3 sigma, 30 samples, 70 C | +-150 uV | -20 to 117 | | | met | CI |
+| noise, estimate from .noise and kT/C, 70 C | 80 uV | 121.7 | 121.5 | 124.2 | not met | CI |
+| power with the controller and the ladder, 1 mV | 4 uW | 3.04 | | | met | CI |
+| Gm flatness over +-100 mV (worse of output held and following) | 5% | 3.5 | 5.7 | 3.1 | not met | CI |
+| trim range down / up | 30% each | 57.3 / 47.1 | 58.2 / 48.0 | 56.4 / 45.6 | met | CI |
+| auto-zero loop phase margin | 50 deg | 87.8 | 88.1 | 87.5 | met | CI |
 | bias start-up after a supply ramp | 100 us | 9.5 | 10.4 | 7.6 | met | CI |
-| OTA gain (offset budget, project's own) | 80 dB | 74.9 | 78.3 | 68.8 | not met | CI |
-| auto-zero residual after one frame (project's own) | 1% | 2.9 | 8.1 | 0.8 | not met | CI |
+| OTA gain (offset budget, project's own) | 80 dB | 77.7 | 79.0 | 75.2 | not met | CI |
+| auto-zero residual after one frame (project's own) | 1% | 0.67 | 2.06 | 0.17 | not met | CI |
+| +-1 mV after a standby with vaz 0.5 V off (project's own) | 6 counts | | | 10, then 2 | met once mended | CI, then signoff sim |
 | comparator threshold, mean and 3 sigma, 30 samples (project's own) | +-9 mV | -6.4 to 8.6 | | | met | CI |
 | comparator decisions that differ from a 50 ps step, 48 decisions (project's own) | 0 | 0 | 0 | 0 | met | CI |
 | reference decisions 2 and 20 mV past a threshold without the input's sign, 32 (project's own) | 0 | 0 | 0 | 0 | met | CI |
 | strobe width (project's own) | 50 to 100 ns | 70.7 | 80.2 | 67.6 | met | CI |
 
-The start-up search chose codes 9, 15 and 4 at tt, ss_cold and ff_hot, the codes whose tau the convert bench puts nearest 40 us. At tt +1 and -1 mV read 75 and -75 and +-80 mV read 4 and -4. At ss_cold tau at code 15 is still 44.7 us, so +-1 mV read 82 and -83 and +80 mV read 0. At ff_hot +1 mV read sign 0 with code 79 and -1 mV code 70, which no single offset explains, and that case is open. The comparators' outputs move 69, 73 and 84 ns after the clock edge of their strobe at ff_hot, tt and ss_cold (decision bench, CI).
+The start-up search chose codes 8, 11 and 5 at tt, ss_cold and ff_hot, the codes the convert bench chose from its own tau runs. At ss_cold and ff_hot +-1 and +-80 mV read within 2 counts. At tt +1 mV read 66 against 74, while -1, +80 and -80 mV read -74, 4 and -4, and that case is open. The standby bench held the trim at code 4, the search's choice before the core was drawn, so both +-1 mV read long (80 and -83); it now holds code 5, and `signoff sim` of that bench at ff_hot read 74 and -75 (2 counts). It has not been rerun in CI. The comparators' outputs move 69, 73 and 84 ns after the clock edge of their strobe at ff_hot, tt and ss_cold (decision bench, CI).
 
-Power splits into 1.33 uW from the analog supply and 1.00 uW from the reference (ngspice, one conversion frame at +1 mV, code 8), and 0.37 uW for the controller, which is an OpenSTA estimate on the Yosys netlist at tt with the switching activity of one conversion frame from a gate-level Icarus run. The supply share was 1.15 uW with the first-cut comparator. The 35 fF now charged on each decide node at every strobe is the likely cause of the rise, which was not split out by a measurement. The trim search row, the model's agreement, the logic bench and the controller's flow have no bench yet.
+The core is drawn by layout/eritau_core.tcl: 48,116 um2 (295.7 by 162.7 um), with DRC clean in Magic and KLayout and LVS matching (signoff/eritau_core.toml, run outside CI). Its row core_az_ratio (Gm/gm_aux of the extracted core at code 8) read 8.4 to 8.6 in a run of that configuration outside CI; `make check` did not reach it in CI, since the main configuration failed first.
 
 Rows that are not met, and the parts of the specification that are not built yet, are listed in signoff/pending with their reasons. CI prints that list.
 
@@ -55,8 +56,8 @@ Rows that are not met, and the parts of the specification that are not built yet
 | Command | What it does |
 |---|---|
 | `make convert` | the whole converter at typical: reset, start-up trim search, then +1, -1, +80 and -80 mV, printing sign and code of each |
-| `make check` | pytest, then `signoff run signoff/eritau.toml`, whole |
-| `make all` | builds the controller for d_cosim, its Yosys netlist and its OpenSTA power |
+| `make check` | pytest, then `signoff run signoff/eritau.toml` and `signoff run signoff/eritau_core.toml` (DRC, LVS and extraction of the drawn core, and its own row), whole |
+| `make all` | builds the controller for d_cosim, its Yosys netlist and its OpenSTA power, and draws the core (`make layout`, build/layout/eritau_core.gds, Magic DRC must be 0) |
 
 `make check` is the project's test command, and `.ci/run` installs what it needs and runs it. The sign-off tool `signoff` is a tool that the project needs and does not ship. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list.
 
@@ -64,7 +65,8 @@ Rows that are not met, and the parts of the specification that are not built yet
 
 | Folder | Content |
 |---|---|
-| cells/ | one subcircuit per file: eritau_ota, eritau_tg, eritau_core, eritau_bias, eritau_comparator, eritau_strobe, eritau_ladder, eritau_analog |
+| cells/ | one subcircuit per file: eritau_ota, eritau_tg, eritau_tg_a, eritau_core, eritau_bias, eritau_comparator, eritau_strobe, eritau_ladder, eritau_analog |
+| layout/ | Magic script that draws eritau_core, and a KLayout script that renders it to a PNG |
 | rtl/ | the conversion controller and its d_cosim wrapper |
 | benches/ | one ngspice deck or script per bench, and the controller's d_cosim instance |
 | measure/ | measurement code used by the benches |
@@ -75,4 +77,4 @@ Rows that are not met, and the parts of the specification that are not built yet
 
 ## Run time
 
-The function bench is the longest deck: its 13 frames at ss_cold took 656 s in CI, about 50 s a frame on one core, with gear integration, reltol of 1e-3, KLU, a step limit of 0.1 us and xtrtol of 7 (ngspice otherwise drops trtol to 1 when XSPICE devices are present, which nearly doubles the time points). The convert bench's frames took 52 s each at ss_cold. The clean-clone CI run of this revision took 19 minutes 7 seconds on this machine with eight cores and 136 minutes of CPU, within the 30 minutes and 150 minutes of CPU aimed at. One offset sample took 118 s when run by hand, so the offset bench's 30 samples are about 60 of those minutes.
+The clean-clone CI run of 3b09962 took 28 minutes 20 seconds on this machine with eight cores, inside the 30 minutes, but 179 minutes of CPU, over the 150 minutes aimed at. The extracted core costs about a quarter more CPU in every converter run than the schematic (a tau run at code 8 took 34.4 against 27.4 s, by hand), and a converter frame of the drain-steered OTA took about 70 s with the schematic core (convert bench by hand), against 52 s before. The converter decks use gear integration, reltol of 1e-3, KLU, a step limit of 0.1 us and xtrtol of 7 (ngspice otherwise drops trtol to 1 when XSPICE devices are present, which nearly doubles the time points).

@@ -73,6 +73,10 @@ The fix is in the circuit. Each decide node, each side of the SR latch and each 
 
 **The ladder's cm took 44 us to recover from the 5 pF dump.** The first decoupling (10 pF on cm and 5 pF on each threshold) was too large against the 250 kOhm source. It is now 6.3 pF on cm and 2 pF on each threshold, and cm recovers in 25 to 37 us, well before the next auto-zero ends.
 
+**+1 mV read 66 at tt after the search.** With the drawn core the search chose code 8 at tt, and the first conversion read +1 mV as 66 against 74, while -1, +80 and -80 mV read -74, 4 and -4 (function bench, CI of 3b09962). The final code is applied at the start of that conversion frame, which has one auto-zero phase. The suspect is the offset step of the code change left over by that phase. It has not been confirmed by a run, and the fix to try is a whole-frame auto-zero after the search.
+
+**The standby bench held a stale code.** It sets the trim through trim_ovr to the code that the search chooses at ff_hot. That was 4 before the core was drawn and 5 after, so both +-1 mV read long (80 and -83, CI of 3b09962). It now holds 5, and reads 74 and -75 (signoff sim, ff_hot).
+
 **The standby bench read -1 mV twice.** Its +1 mV was set 50 us into the frame before the first conversion, and that frame only auto-zeroes. Each value is now set 50 us into its own frame, before its sample phase.
 
 ## Layout
