@@ -57,6 +57,8 @@ test-controller:
 
 # core layout
 
+.PHONY: layout-png
+
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/eritau_core.gds
@@ -67,3 +69,37 @@ build/layout/eritau_core.gds: layout/eritau_core.tcl cells/eritau_core.spice cel
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/eritau_core.log 2>&1 \
 		|| { tail -20 build/layout/eritau_core.log; exit 1; }
 	grep '^magic drc: 0$$' build/layout/eritau_core.log
+
+layout-png: build/layout/eritau_core.gds
+	klayout -zz -rd gds=$< -rd png=doc/eritau_core_layout.png -r layout/render.py
+
+
+# crossings of the specification's ranges, outside CI
+
+.PHONY: crossings
+
+CROSSINGS = build/crossings
+CROSSING_CORNERS = ss_1v62_0c ff_1v62_70c ss_1v62_70c ff_1v98_0c ss_rc_low ff_rc_high
+CROSSING_RUN = signoff sim -j 1 --samples 0 --out $(CROSSINGS)/$$bench.$$corner sweeps/crossings.toml $$bench --corner $$corner
+
+# the two lanes share no bench, so at most two simulations run at once and none runs twice at once
+# a missed row or a failed run stays in its record and does not stop the others
+crossings: layout
+	rm -rf $(CROSSINGS)
+	mkdir -p $(CROSSINGS)
+	git rev-parse --short HEAD > $(CROSSINGS)/commit
+	for lane in "convert_tau ota ladder" "loop comparator strobe startup"; do \
+		( for bench in $$lane; do \
+			for corner in $(CROSSING_CORNERS); do \
+				/usr/bin/time -f "cpu_s = %U + %S" -o $(CROSSINGS)/$$bench.$$corner.time \
+					$(CROSSING_RUN) > $(CROSSINGS)/$$bench.$$corner.txt 2>&1; \
+				echo "exit status $$?" >> $(CROSSINGS)/$$bench.$$corner.txt; \
+				cat $(CROSSINGS)/$$bench.$$corner/spec/$$bench/$$corner/run.log \
+					$(CROSSINGS)/$$bench.$$corner/spec/$$bench/$$corner/command.log 2>/dev/null \
+					| grep -E '^[A-Za-z_][A-Za-z0-9_]* *= *[-+.0-9]' > $(CROSSINGS)/$$bench.$$corner.figures; \
+			done; \
+		done ) & \
+	done; wait
+	grep -h '^row ' $(CROSSINGS)/*.*.txt | tee $(CROSSINGS)/rows.txt
+	@echo 'runs that missed a row or failed:'
+	@grep -L '^exit status 0$$' $(CROSSINGS)/*.*.txt || true

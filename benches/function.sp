@@ -15,9 +15,11 @@ ven en 0 {vdd}
 vtrimovr trim_ovr 0 0
 vtrimin trim_in 0 0
 
-* front end: the sample rides on the converter's own cm, through 10 kOhm
+* front end: the sample rides on the converter's own cm, through 10 kOhm. Frame 0 auto-zeroes, frames
+* 1 to 8 search, frame 9 auto-zeroes at the final code, and frames 10 to 13 convert; each value is set
+* 50 us into its frame, before its sample phase
 .param frame = {160 / fclk}
-.param first = {10u + 9 * frame + 50u}
+.param first = {10u + 10 * frame + 50u}
 vsig sig 0 pwl(0 0 {first} 0 {first + 1u} 1m {first + frame} 1m {first + frame + 1u} -1m
 + {first + 2 * frame} -1m {first + 2 * frame + 1u} 80m {first + 3 * frame} 80m {first + 3 * frame + 1u} -80m)
 efront front cm sig 0 1
@@ -36,10 +38,10 @@ cvalid valid 0 2f
 ctrimmed trimmed 0 2f
 
 .save v(valid) v(sign) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(trimmed)
-+ v(trim3) v(trim2) v(trim1) v(trim0) v(smp) v(vin) v(cm) v(xanalog.va)
++ v(trim3) v(trim2) v(trim1) v(trim0) v(smp) v(vin) v(cm) v(xanalog.va) v(xanalog.xcore.vaz)
 * reltol of 1e-3 takes a frame from 180 s to 75 s of CPU, and KLU a further third
 .options reltol=1e-3 method=gear klu
-.tran 0.1u 5.25m
+.tran 0.1u 5.65m
 
 .control
 * ngspice drops trtol to 1 when XSPICE devices are present, which nearly doubles the time points

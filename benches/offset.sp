@@ -1,49 +1,99 @@
-eritau offset: one frame with the input at cm, code 8, from the auto-zeroed state
+eritau offset: one conversion frame from clock 0 with the input at cm, and the repeating state it leads to
 .include ../cells/eritau_analog.spice
+
+* trim code, and the charge pushed onto vaz in the second run
+.param code = 8
+.param push = 0
 
 vdd vdd 0 {vdd}
 vref vref_src 0 {vref}
 rref vref_src vref 1k
-vclk clk_src 0 pulse(0 {vdd} 0 5n 5n {0.5/fclk-5n} {1/fclk})
-rclk clk_src clk 1k
+
+* strobes and clock held off: with both running through the growth, the 30 samples moved by 0.05 uV at most
+vclk clk 0 0
+vstrobe strobe_en 0 0
 
 * the front end sits at the converter's cm, through 10 kOhm
 efront front 0 cm 0 1
 rfront front vin 10k
 
-* the last 15 us of auto-zero, then park, sample and amplify, with the controller's edges
-* the operating point is the settled auto-zero, and starting at clock 2 instead moved vos by under
-* 0.01 uV (tt, 70 C)
-vrst rst 0 pwl(0 {vdd} 17.5u {vdd} 17.501u 0)
-vaz az 0 pwl(0 {vdd} 15u {vdd} 15.001u 0)
-vocm ocm 0 pwl(0 0 16.25u 0 16.251u {vdd} 35u {vdd} 35.001u 0)
-vsmp smp 0 pwl(0 0 18.75u 0 18.751u {vdd} 35u {vdd} 35.001u 0)
-vselin sel_in 0 pwl(0 0 18.75u 0 18.751u {vdd} 35u {vdd} 35.001u 0)
-vamp amp 0 pwl(0 0 36.25u 0 36.251u {vdd})
-vstrobe strobe_en 0 pwl(0 0 36.25u 0 36.251u {vdd})
+* switch edges of a conversion frame, T = 2.5 us: a switch opens on the rising edge that starts a slot
+* and closes on the falling edge in its middle. The operating point is the settled auto-zero of the
+* frame before, az opens at clock 0, and the output is parked on cm before az closes at 2.5 T
+.param t = {1 / fclk}
+vaz az 0 pwl(0 {vdd} 1n 0 {2.5 * t} 0 {2.5 * t + 1n} {vdd} {56 * t} {vdd} {56 * t + 1n} 0)
+vocm ocm 0 pwl(0 0 {0.5 * t} 0 {0.5 * t + 1n} {vdd} {2 * t} {vdd} {2 * t + 1n} 0
++ {56.5 * t} 0 {56.5 * t + 1n} {vdd} {64 * t} {vdd} {64 * t + 1n} 0)
+vrst rst 0 pwl(0 {vdd} {57 * t} {vdd} {57 * t + 1n} 0)
+vsmp smp 0 pwl(0 0 {57.5 * t} 0 {57.5 * t + 1n} {vdd} {64 * t} {vdd} {64 * t + 1n} 0)
+vselin sel_in 0 pwl(0 0 {57.5 * t} 0 {57.5 * t + 1n} {vdd} {64 * t} {vdd} {64 * t + 1n} 0)
+vamp amp 0 pwl(0 0 {64.5 * t} 0 {64.5 * t + 1n} {vdd})
 vladder ladder_en 0 {vdd}
 vidle idle 0 0
-vcode trim3 0 {vdd}
+vt3 trim3 0 {vdd * floor(code / 8)}
+vt2 trim2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vt1 trim1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vt0 trim0 0 {vdd * (code - 2 * floor(code / 2))}
+
+* 15 nA for 1 us moves vaz by about 8 mV while az is open: once in the park, to see how much of it
+* the auto-zero phase keeps, and once after az opens, so that the pushed run grows from about -1 mV
+ipush 0 xanalog.xcore.vaz pwl(0 0 2u 0 2.01u {push} 3u {push} 3.01u 0 148u 0 148.01u {push} 149u {push}
++ 149.01u 0)
 
 xanalog vdd 0 vref vin cm clk ladder_en rst smp sel_in idle idle az ocm amp
-+ strobe_en idle trim3 idle idle idle cmp_hi cmp_lo eritau_analog
++ strobe_en idle trim3 trim2 trim1 trim0 cmp_hi cmp_lo eritau_analog
 chi cmp_hi 0 2f
 clo cmp_lo 0 2f
 
 .save v(xanalog.va) v(cm) v(xanalog.xcore.vaz)
 * reltol of 1e-3 moved vos by 0.9 uV against 1e-4 (tt, 70 C) and halves the time
 .options reltol=1e-3 method=gear klu
-.tran 0.1u 275u
+.tran 0.1u 395u
 
 .control
 run
 let grow = v(xanalog.va) - v(cm)
-meas tran early find grow at=136.25u
-meas tran late find grow at=266.25u
-meas tran cm_at_az find v(cm) at=14u
-let same_sign = early * late gt 0
-let tau_us = 130 / ln(abs(late / early))
-let vos_uv = 1e6 * early * exp(-100 / tau_us)
-print same_sign tau_us vos_uv cm_at_az
+meas tran early find grow at=261.25u
+meas tran late find grow at=391.25u
+meas tran vaz_settled find v(xanalog.xcore.vaz) at=0
+meas tran vaz_parked find v(xanalog.xcore.vaz) at=5u
+meas tran vaz_left find v(xanalog.xcore.vaz) at=139.9u
+meas tran vaz_held find v(xanalog.xcore.vaz) at=200u
+meas tran out_low min v(xanalog.xcore.vaz) from=6.5u to=139.9u
+meas tran cm_at_az find v(cm) at=6.25u
+
+alterparam push = 15n
+reset
+tran 0.1u 262u
+let grow = v(xanalog.va) - v(cm)
+meas tran pushed40 find grow at=201.25u
+meas tran pushed70 find grow at=231.25u
+meas tran pushed100 find grow at=261.25u
+meas tran vaz_pushed find v(xanalog.xcore.vaz) at=5u
+meas tran vaz_left_pushed find v(xanalog.xcore.vaz) at=139.9u
+meas tran vaz_held_pushed find v(xanalog.xcore.vaz) at=200u
+
+* va - cm = v_eq + d exp(t/tau) from amp closing, and the offset is d. Three points of the pushed run
+* give tau whatever v_eq, and two points then give d even where it is near zero
+let tau_us = 30 / ln((pushed100 - pushed70) / (pushed70 - pushed40))
+let at40 = exp(40 / tau_us)
+let at100 = exp(100 / tau_us)
+let at230 = exp(230 / tau_us)
+let frame_uv = 1e6 * (tran1.late - tran1.early) / (at230 - at100)
+let pushed_uv = 1e6 * (pushed100 - pushed40) / (at100 - at40)
+
+* error of vaz that the frame leaves when az opens, the share r of a vaz error that the auto-zero
+* phase keeps, and the input-referred offset of a vaz error during amplification
+let left_mv = 1e3 * (tran1.vaz_left - tran1.vaz_settled)
+let push_mv = 1e3 * (vaz_pushed - tran1.vaz_parked)
+let retention = 1e3 * (vaz_left_pushed - tran1.vaz_left) / push_mv
+let uv_per_mv = (pushed_uv - frame_uv) / (1e3 * (vaz_held_pushed - tran1.vaz_held))
+let az_ratio = -1e3 / uv_per_mv
+
+* each frame starts where the last one left vaz, so the repeating state holds left/(1 - r)
+let vos_uv = frame_uv + uv_per_mv * left_mv * retention / (1 - retention)
+let out_low = tran1.out_low
+let cm_at_az = tran1.cm_at_az
+print tau_us frame_uv pushed_uv left_mv push_mv retention az_ratio vos_uv out_low cm_at_az
 .endc
 .end

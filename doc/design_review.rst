@@ -6,7 +6,7 @@ and the plan by hand calculation. Their nine faults were fixed in the plan. A se
 specification raised five more cases, numbered R1 to R5 below. A review of the first-cut circuits and of the
 revised plan added cases 10 to 20. Each case has the test or run that covers it, and the result of that run.
 Results name the bench and corner; "sim" runs were made with ``signoff sim`` and "CI" results come from
-``make check``. Cases 11 to 19 have no fix in the circuits yet, and their rows say so.
+``make check``. Where a case is not closed, its row says what is open and where it is listed.
 
 .. list-table::
    :header-rows: 1
@@ -56,8 +56,11 @@ Results name the bench and corner; "sim" runs were made with ``signoff sim`` and
      - A ladder switched off after each decision let cm sag, and S_az leaked with 0.5 V across it.
      - misses offset
      - Ladder on for the whole frame while en is 1.
-     - offset bench prints cm when az opens (0.4995 V at tt, 70 C, sim). The variant with a +-80 mV frame before
-       the measured one is not built yet and is listed.
+     - offset_after bench: a frame that converts +80 or -80 mV, then the measured frame. cm when az closes read
+       499.55 mV after either and after 0 mV, and the offset moved by 3.9 uV at tt and 2.2 uV at ff_hot, 70 C
+       (sim, first layout of the core), against 15 uV in the row offset_after_80mv. A frame that ends undecided,
+       with about 80 mV left on va, leaves cm 5.6 mV high or 14 mV low when az closes and moved the next frame's
+       offset by -370 and +425 uV (by hand, seed 1, tt, 70 C). Listed as undecided_frame.
    * - 7
      - A tail current linear in the code gave uneven steps and tau 6.7 to 11.7% low at the fast corner.
      - misses tau, trim_up
@@ -132,8 +135,9 @@ Results name the bench and corner; "sim" runs were made with ``signoff sim`` and
        auto-zero for a 3-sigma part.
      - margin too thin
      - Auxiliary tail sliced on the trim bits (plan).
-     - Built as case 19. The offset bench at ss_cold with mismatch, printing the lowest output during auto-zero,
-       is not built yet.
+     - Built as case 19. The offset bench prints the lowest output during auto-zero: with mismatch at ss_cold,
+       0 C and code 11, the code the search chose there, 0.410 V in the lowest of 30 samples, against the 0.391 V
+       floor (sim, first layout of the core).
    * - 14
      - xi is 6.8, so the noise estimate is 100 uV against 80.
      - misses noise
@@ -151,15 +155,20 @@ Results name the bench and corner; "sim" runs were made with ``signoff sim`` and
      - breaks function
      - Warm-up long enough for the C_AZ chosen (plan).
      - standby bench and row function_standby at ff_hot: 10 counts in CI of 3b09962, because it held the
-       pre-layout code 4 where the search chose 5; at code 5 it reads 2 counts (signoff sim, ff_hot), not rerun in CI. The two warm-up frames after en
-       were kept.
+       pre-layout code 4 where the search chose 5; at code 5 it reads 2 counts (sim, ff_hot). The two warm-up
+       frames after en were kept. After the search a whole-frame auto-zero at the final code now precedes the
+       first conversion, which took +1 mV at tt from 66 to 71 (function bench, sim).
    * - 17
      - az closing onto the parked output pulls vaz by C_out/C_AZ of 10 vos each frame, and the offset bench does
        not see the build-up.
      - misses offset
      - Small C_out, offset measured in the repeating state (plan).
-     - The output switches carry dummies on their far side only (eritau_tg_a). The offset in the repeating state
-       is not built yet; listed as offset_repeating_state.
+     - The output switches carry dummies on their far side only (eritau_tg_a) and sit beside the output
+       cascodes, so the output net has 8.8 fF of wiring (56 fF before). The offset bench starts at clock 0 and
+       reports the repeating state from the frame's own error and r: 351 uV, mean and 3 sigma at tt, 70 C
+       (sim), against 150 uV. Listed, with the attempts in the design notes. The six-frame run at seed 1 did not
+       confirm the bench: its frames alternated between -194 and +395 uV where the bench gave -131 uV, through
+       the case of row 6 (design notes).
    * - 18
      - xi of 4 is out of reach at this output floor and power.
      - misses noise
@@ -171,7 +180,7 @@ Results name the bench and corner; "sim" runs were made with ``signoff sim`` and
      - misses offset
      - Auxiliary pair sliced like the main pair on trim3 and trim2 (plan).
      - Built: Gm/gm_aux 7.3 to 10.5 over codes and corners (by hand), 8.4 to 8.5 at code 8 (noise bench, CI).
-       The lowest output during auto-zero at ss_cold is not printed yet.
+       The lowest output during auto-zero at ss_cold and code 11 is 0.410 V (case 13).
    * - 20
      - In the search frames a decision read half a period after its strobe is read at the edge that fires the
        next strobe, and the new decision reached cmp_hi within a few ns of that edge.

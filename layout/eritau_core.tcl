@@ -177,6 +177,31 @@ proc span {spec} {return [expr {[dict get $spec nf] * [pitch $spec]}]}
 proc contact_x {spec i} {
     return [expr {[dict get $spec x] + ($i - [dict get $spec nf] / 2.0) * [pitch $spec]}]
 }
+proc contact_of {spec net} {
+    set i [lsearch [dict get $spec contacts] $net]
+    if {$i < 0} {error "no $net contact in [dict get $spec gate] piece"}
+    return [contact_x $spec $i]
+}
+proc last_contact {specs net} {
+    set x -1e9
+    foreach spec $specs {
+        set i 0
+        foreach contact [dict get $spec contacts] {
+            if {$contact eq $net} {set x [expr {max($x, [contact_x $spec $i])}]}
+            incr i
+        }
+    }
+    return $x
+}
+
+# a piece turned so that its contact on net comes first or last
+proc turned {spec net side} {
+    set contacts [dict get $spec contacts]
+    if {([lindex $contacts 0] eq $net) != ($side eq "first")} {
+        dict set spec contacts [lreverse $contacts]
+    }
+    return $spec
+}
 
 set gap 1.0
 
@@ -190,6 +215,15 @@ proc sequential {specs} {
         lappend placed $spec
     }
     return $placed
+}
+
+proc shifted {specs dx} {
+    set moved {}
+    foreach spec $specs {
+        dict set spec x [expr {[dict get $spec x] + $dx}]
+        lappend moved $spec
+    }
+    return $moved
 }
 
 # rows of equal slots, so that matched pieces share their centres in x
@@ -254,11 +288,53 @@ lassign [aligned [list \
     [list [piece [stack xota.xndp2]] [piece [list xota.xncr]] [piece [stack xota.xnsp]]]]] first second
 row dump_1 n $first
 row dump_2 n $second
+set out_x [contact_of [lindex $second 1] out]
 
-# pmos cascodes, replica and inverters
-set specs [list [piece [list xota.xpcd]] [piece [stack xota.xprp]] [piece [list xota.xpco]]]
-foreach bit {3 2 1 0} {lappend specs [piece [list xota.xib${bit}p]]}
-row cascode p [sequential $specs]
+# switch pieces, nmos and pmos, each side in sequence from x = 0
+proc switch_pieces {switches} {
+    global devices
+    set nside {}
+    set pside {}
+    foreach switch $switches {
+        foreach name [list $switch.xdna $switch.xn $switch.xdnb] {
+            if {[dict exists $devices $name]} {lappend nside [piece [list $name]]}
+        }
+        foreach name [list $switch.xdpa $switch.xp $switch.xdpb] {
+            if {[dict exists $devices $name]} {lappend pside [piece [list $name]]}
+        }
+    }
+    return [list [sequential $nside] [sequential $pside]]
+}
+
+# output switches between the output cascodes, so that out stays a short stub and va, vaz and
+# cm carry the length: the three out contacts within 2.8 um with the quiet cm between them,
+# the dummies outside, and the last out contact on the drain column of xota.xncr
+proc output_pieces {device dummy} {
+    set specs {}
+    foreach {name side} [list xocm.$dummy "" xamp.$dummy "" xamp.$device last \
+            xocm.$device first xaz.$device first xaz.$dummy ""] {
+        set spec [piece [list $name]]
+        if {$side ne ""} {set spec [turned $spec out $side]}
+        lappend specs $spec
+    }
+    return [sequential $specs]
+}
+foreach {name kind device dummy} {output_n n xn xdna output_p p xp xdpa} {
+    set specs [output_pieces $device $dummy]
+    row $name $kind [shifted $specs [expr {$out_x - [last_contact $specs out]}]]
+}
+
+# pmos cascodes, replica and inverters, the output cascode over its nmos twin
+set specs [sequential [list [piece [list xota.xpcd]] [piece [stack xota.xprp]]]]
+set output [list [piece [list xota.xpco]]]
+foreach bit {3 2 1 0} {lappend output [piece [list xota.xib${bit}p]]}
+set output [sequential $output]
+set output [shifted $output [expr {$out_x - [contact_of [lindex $output 0] out]}]]
+set replica [lindex $specs end]
+if {[contact_x [lindex $output 0] 0] < [contact_x $replica [dict get $replica nf]] + $gap} {
+    error "xota.xpco does not fit over xota.xncr"
+}
+row cascode p [concat $specs $output]
 
 # return mirror as a cross-coupled quad
 lassign [halves [stack xota.xpmd]] mirror_a mirror_b
@@ -312,18 +388,8 @@ pair_rows auxiliary {{xota.xpa0p xota.xpa0n} {xota.xpa3p xota.xpa3n} {xota.xpa2p
 pair_rows main {{xota.xppb xota.xpnb} {xota.xpp3 xota.xpn3} {xota.xpp2 xota.xpn2}
     {xota.xpp1 xota.xpn1} {xota.xpp0 xota.xpn0}}
 
-# switches, input select on the left and the va side on the right
-set switches {xs128 xs16 xsin xsmp xrst xocm xaz xamp}
-set nside {}
-set pside {}
-foreach switch $switches {
-    foreach name [list $switch.xdna $switch.xn $switch.xdnb] {
-        if {[dict exists $devices $name]} {lappend nside [piece [list $name]]}
-    }
-    foreach name [list $switch.xdpa $switch.xp $switch.xdpb] {
-        if {[dict exists $devices $name]} {lappend pside [piece [list $name]]}
-    }
-}
+# input select, sample and reset switches, the inputs on the left and va on the right
+lassign [switch_pieces {xs128 xs16 xsin xsmp xrst}] nside pside
 # switches and steering right-aligned with the widest row, so that their tracks to the columns stay short
 set widest 0.0
 foreach r $rows {
@@ -331,20 +397,10 @@ foreach r $rows {
         set widest [expr {max($widest, [contact_x $spec [dict get $spec nf]])}]
     }
 }
-proc shifted {specs dx} {
-    set moved {}
-    foreach spec $specs {
-        dict set spec x [expr {[dict get $spec x] + $dx}]
-        lappend moved $spec
-    }
-    return $moved
-}
 set steering [sequential $steering]
 set last [lindex $steering end]
 set rows [linsert $rows 0 [dict create name steering kind n tap vss \
     pieces [shifted $steering [expr {$widest - [contact_x $last [dict get $last nf]]}]]]]
-set nside [sequential $nside]
-set pside [sequential $pside]
 set last [lindex $nside end]
 set dx [expr {$widest - [contact_x $last [dict get $last nf]]}]
 row switch_n n [shifted $nside $dx]
@@ -355,16 +411,28 @@ row switch_p p [shifted $pside $dx]
 # phase lines and the inputs leave the switches to the left, everything else to the right
 set phases [lrange $ports 12 end]
 set left [concat $phases vin tap16 tap128 vsel]
-set shield {switch_n vss switch_p vdd}
+# switch rows: their shield net and their group
+set shield {switch_n vss switch_p vdd output_n vss output_p vdd}
+set group {switch_n select switch_p select output_n output output_p output}
 # phase tracks under the switches bottom to top and phase columns from the switches out, a dash
 # for a shield track or an empty column; the lines that switch on the sample edge (smp, the
 # selects, ocm) sit between shields or quiet lines, since their coupling moves the charge the
 # switches leave on va, and the skewed smp and smpb between shields only
-set phase_order {sel_t128 - sel_t128b ampb sel_t16b amp sel_t16 azb ocmb az ocm rstb sel_in rst
-    sel_inb - smp - smpb -}
-set column_order {- smp - - smpb - - sel_inb rst sel_in rstb ocm az ocmb azb sel_t16 amp sel_t16b
-    ampb sel_t128b - sel_t128}
+set phase_order {
+    select {sel_t128 - sel_t128b - sel_t16b - sel_t16 rstb sel_in rst sel_inb - smp - smpb -}
+    output {ampb ocmb amp azb ocm az -}
+}
+set column_order {
+    select {- smp - - smpb - - sel_inb rst sel_in rstb sel_t16 - sel_t16b - sel_t128b - sel_t128}
+    output {- ocm az ocmb azb amp ampb}
+}
 set phase_pitch 0.6
+# tracks under the shield, bottom to top; in the output rows out is nearest its contacts, the
+# quiet cm keeps it from va, and vaz is alone above the shield
+set inner_nets {select {va} output {out cm va}}
+# out joins its column on the output cascode drains, at the end facing the switches; the kit
+# starts the drain's m1 about 0.18 um above the gate contact row, so the vias sit 0.45 um in
+set landing {dump_2 top cascode bottom}
 
 set uses {}
 proc use {net {count 1}} {
@@ -416,30 +484,38 @@ foreach r $rows {
             if {[dict get $uses $net] > 1 && [lsearch $wired $net] < 0} {lappend wired $net}
         }
     }
+    if {[dict exists $landing [dict get $r name]]} {set wired [lsearch -all -inline -not -exact $wired out]}
 
-    # va next to the devices with a shield above it
+    # va, or the group's inner nets, next to the devices with a shield above them
+    set inner {va}
+    if {[dict exists $group [dict get $r name]]} {
+        set inner [dict get $inner_nets [dict get $group [dict get $r name]]]
+    }
     set near {}
     set far {}
-    foreach net [lsort $wired] {
-        if {$net eq "va"} continue
-        if {[lsearch $left $net] >= 0} {lappend far $net} else {lappend near $net}
-    }
     set order {}
     set under {}
-    if {[lsearch $wired va] >= 0} {lappend order va}
+    foreach net [lsort $wired] {
+        if {$net in $inner} continue
+        if {[lsearch $left $net] >= 0} {lappend far $net} else {lappend near $net}
+    }
+    foreach net $inner {
+        if {$net in $wired} {lappend order $net}
+    }
     if {[dict exists $shield [dict get $r name]]} {
         set guard [dict get $shield [dict get $r name]]
+        set lines [dict get $phase_order [dict get $group [dict get $r name]]]
         lappend order $guard
         set near [lsearch -all -inline -not -exact $near $guard]
         # phase lines under the devices, so that no phase track or riser runs beside vsel,
-        # which floats while the sample switch turns off
-        foreach net $phase_order {
+        # which floats while the sample switch turns off, or beside va and vaz
+        foreach net $lines {
             if {$net eq "-" || [lsearch $far $net] >= 0} {lappend under $net}
         }
         # vsel and the inputs next to the shield
         set inputs {}
         foreach net $far {
-            if {$net in $phases && $net ni $phase_order} {error "no phase track for $net"}
+            if {$net in $phases && $net ni $lines} {error "no phase track for $net"}
             if {$net ni $phases && $net ne "vsel"} {lappend inputs $net}
         }
         if {"vsel" in $far} {set inputs [concat vsel $inputs]}
@@ -497,6 +573,18 @@ foreach r $rows {
     lappend placed_rows $r
     point $tap $tap_y
     if {$rail ne ""} {point $rail $gate_y}
+    if {[dict exists $landing [dict get $r name]]} {
+        foreach spec [dict get $r pieces] {
+            if {"out" in [dict get $spec contacts]} {set drain_w [dict get $spec w]}
+        }
+        if {[dict get $landing [dict get $r name]] eq "top"} {
+            dict set r land [expr {$gate_y + $gtp + $drain_w - 0.3}]
+        } else {
+            dict set r land [expr {$gate_y + $gtp + 0.45}]
+        }
+        lset placed_rows end $r
+        point out [dict get $r land]
+    }
     set previous_kind $kind
     set previous_well $tap
     set previous_top [expr {$diff_top + 0.6}]
@@ -545,8 +633,11 @@ foreach plate {va vaz} {
     }
     set w [param [lindex $members 0] w]
     set l [param [lindex $members 0] l]
+    set bottom [lindex [nets [lindex $members 0]] 1]
     foreach name $members {
-        if {[param $name w] != $w || [param $name l] != $l} {error "$name differs from its bank"}
+        if {[param $name w] != $w || [param $name l] != $l || [lindex [nets $name] 1] ne $bottom} {
+            error "$name differs from its bank"
+        }
     }
     lassign [unit $w $l] cell ux0 uy0 ux1 uy1
     set across [expr {min(2, [llength $members])}]
@@ -556,9 +647,9 @@ foreach plate {va vaz} {
     set bank_bottom [expr {$bank_top - $down * $uh - ($down - 1) * 2.0}]
     set strap_y [expr {$cap_top - 0.5}]
     dict set banks $plate [dict create members $members w $w l $l cell $cell unit [list $ux0 $uy0 $ux1 $uy1] \
-        across $across down $down upper $bank_top lower $bank_bottom strap $strap_y]
+        across $across down $down upper $bank_top lower $bank_bottom strap $strap_y bottom $bottom]
     point $plate $strap_y
-    point vss [expr {($bank_top + $bank_bottom) / 2.0}]
+    point $bottom [expr {($bank_top + $bank_bottom) / 2.0}]
     set cap_top [expr {$bank_bottom - 4.0}]
 }
 
@@ -591,38 +682,50 @@ proc columns {nets x step} {
 set right_nets {}
 set left_nets {}
 foreach net $trunked {
-    if {[lsearch $left $net] >= 0} {lappend left_nets $net} elseif {$net ni {vss va vaz}} {lappend right_nets $net}
+    if {[lsearch $left $net] >= 0} {lappend left_nets $net} elseif {$net ni {vss va vaz out}} {lappend right_nets $net}
 }
 set pitch_m3 0.8
 
-lassign [columns [concat vaz $right_nets] [expr {$rows_x1 + 2.0}] $pitch_m3] column count
+# vaz with vdd beside it, away from the ota's inner nodes
+set right_nets [concat vaz vdd [lsearch -all -inline -not -exact $right_nets vdd]]
+lassign [columns $right_nets [expr {$rows_x1 + 2.0}] $pitch_m3] column count
 set va_x [expr {$rows_x1 + 2.0 + $count * $pitch_m3 + 0.2}]
 set vss_x [expr {$va_x + $pitch_m3 + 0.3}]
 dict set column va $va_x
 dict set column vss $vss_x
-set left_x 1e9
-foreach r $rows {
-    foreach net [dict keys [dict get $r tracks]] {
-        if {[lsearch $left $net] >= 0} {set left_x [expr {min($left_x, [dict get $r x0] - 2.0)}]}
+dict set column out $out_x
+
+# left columns of each switch group, the inputs and vsel nearest the switches, so that their
+# tracks cross no phase column
+dict for {name order} $column_order {
+    set left_x 1e9
+    set nets {}
+    foreach r $rows {
+        if {![dict exists $group [dict get $r name]] || [dict get $group [dict get $r name]] ne $name} continue
+        set left_x [expr {min($left_x, [dict get $r x0] - 2.0)}]
+        foreach net [dict keys [dict get $r tracks]] {
+            if {$net in $left_nets && $net ni $nets} {lappend nets $net}
+        }
+    }
+    set inputs {}
+    foreach net $left_nets {
+        if {$net in $nets && $net ni $phases && $net ne "vsel"} {lappend inputs $net}
+    }
+    if {"vsel" in $nets} {set inputs [concat vsel $inputs]}
+    lassign [columns $inputs $left_x -$pitch_m3] left_column count
+    set column [dict merge $column $left_column]
+    set x [expr {$left_x - ($count - 1) * $pitch_m3}]
+    foreach net $order {
+        set x [expr {$x - $pitch_m3}]
+        if {$net ne "-"} {dict set column $net $x}
+    }
+    foreach net $nets {
+        if {$net in $phases && $net ni $order} {error "no column for $net"}
     }
 }
-# the inputs and vsel nearest the switches, so that their tracks cross no phase column
-set inputs {}
-set lines {}
 foreach net $left_nets {
-    if {$net in $phases} {lappend lines $net} elseif {$net ne "vsel"} {lappend inputs $net}
+    if {![dict exists $column $net]} {error "$net leaves a row of no switch group"}
 }
-lassign [columns [concat vsel $inputs] $left_x -$pitch_m3] left_column count
-set column [dict merge $column $left_column]
-set x [expr {$left_x - ($count - 1) * $pitch_m3}]
-foreach net $column_order {
-    set x [expr {$x - $pitch_m3}]
-    if {$net ne "-"} {dict set column $net $x}
-}
-foreach net $lines {
-    if {$net ni $column_order} {error "no column for $net"}
-}
-set column [dict merge $column $left_column]
 
 # drawing
 
@@ -709,6 +812,11 @@ foreach r $rows {
                 rect metal1 [expr {$cx - 0.13}] $center_y [expr {$cx + 0.13}] [expr {$ty + 0.16}]
                 via1 $cx $ty
                 reach $net $name $cx
+            } elseif {$net eq "out" && [dict exists $r land]} {
+                set cx [contact_x $spec $i]
+                if {abs($cx - [dict get $column out]) > 0.001} {error "out contact off its column in $name"}
+                via1 $cx [dict get $r land]
+                via2 $cx [dict get $r land]
             }
             incr i
         }
@@ -799,7 +907,7 @@ foreach r $rows {
 }
 foreach well $wells {rect nwell {*}$well}
 
-# sampling and auto-zero capacitors, bottom plates on vss
+# sampling and auto-zero capacitors, bottom plates on vss or cm
 set cap_x [expr {$vss_x + 4.0}]
 dict for {plate bank} $banks {
     dict with bank {
@@ -824,7 +932,17 @@ dict for {plate bank} $banks {
         }
         rect metal3 $cap_x $lower $right $upper
         set mid [expr {($upper + $lower) / 2.0}]
-        rect metal3 [expr {$vss_x - 0.19}] [expr {$mid - 1.0}] [expr {$cap_x + 0.5}] [expr {$mid + 1.0}]
+        if {$bottom eq "vss"} {
+            rect metal3 [expr {$vss_x - 0.19}] [expr {$mid - 1.0}] [expr {$cap_x + 0.5}] [expr {$mid + 1.0}]
+        } else {
+            # to its column on metal4, over the va and vss columns
+            set jx [expr {$cap_x - 2.0}]
+            set bx [dict get $column $bottom]
+            rect metal3 [expr {$jx - 0.21}] [expr {$mid - 1.0}] [expr {$cap_x + 0.5}] [expr {$mid + 1.0}]
+            via3 $jx $mid
+            rect metal4 [expr {$bx - 0.3}] [expr {$mid - 0.3}] [expr {$jx + 0.3}] [expr {$mid + 0.3}]
+            via3 $bx $mid
+        }
         set px [dict get $column $plate]
         rect metal4 [expr {$px - 0.3}] [expr {$strap - 0.3}] [expr {[tcl::mathfunc::max {*}$straps] + 0.5}] [expr {$strap + 0.3}]
         via3 $px $strap

@@ -223,6 +223,10 @@ module eritau_controller (
       kind_next = TAP128;
     end else if (kind == TAP128 && bit_index != 2'd0) begin
       kind_next = TAP16;
+    end else if (kind == TAP128 && en) begin
+      // The final code comes in slot 1 of the next frame, and changing it moves the OTA's
+      // offset; a whole-frame auto-zero absorbs that step before the first conversion.
+      kind_next = AUTOZERO;
     end else if (!en) begin
       kind_next = STANDBY;
     end else if (kind == STANDBY) begin

@@ -38,6 +38,9 @@ SHARED = [
 SELECT = {"convert": "sel_in", "tap16": "sel_t16", "tap128": "sel_t128"}
 SOURCE = {"tap16": TAP16, "tap128": TAP128}
 SEARCH = ["autozero"] + ["tap16", "tap128"] * 4
+# the whole-frame auto-zero that takes up the offset step of the final code, then conversions
+SETTLED = SEARCH + ["autozero"]
+FIRST = len(SETTLED)
 
 
 def tool(name):
@@ -329,13 +332,13 @@ CONVERSIONS = [
 def conversion_run(simulator, tmp_path_factory):
     commands = start_commands(vin_mv=CONVERSIONS[0][0])
     for number, (vin, _, _) in enumerate(CONVERSIONS):
-        commands.append((frame_start(RELEASE, 9 + number) + 10 * PERIOD, "vin_mv", vin))
-    commands.append((frame_start(RELEASE, 9 + len(CONVERSIONS)) + 20 * PERIOD, "end", 0))
+        commands.append((frame_start(RELEASE, FIRST + number) + 10 * PERIOD, "vin_mv", vin))
+    commands.append((frame_start(RELEASE, FIRST + len(CONVERSIONS)) + 20 * PERIOD, "end", 0))
     return run(simulator, commands, tmp_path_factory.mktemp("conversion"))
 
 
 def test_phase_sequence(conversion_run):
-    kinds = SEARCH + ["convert"] * len(CONVERSIONS)
+    kinds = SETTLED + ["convert"] * len(CONVERSIONS)
     check_frames(conversion_run, RELEASE, kinds)
 
 
@@ -345,24 +348,24 @@ def test_break_before_make(conversion_run):
 
 def test_valid_one_clock_each_frame(conversion_run):
     rises = check_valid(conversion_run)
-    assert rises == [frame_start(RELEASE, 10 + n) + PERIOD for n in range(len(CONVERSIONS))]
+    assert rises == [frame_start(RELEASE, FIRST + 1 + n) + PERIOD for n in range(len(CONVERSIONS))]
 
 
 def test_count_law(conversion_run):
-    found = results(conversion_run, RELEASE, range(9, 9 + len(CONVERSIONS)))
+    found = results(conversion_run, RELEASE, range(FIRST, FIRST + len(CONVERSIONS)))
     for (vin, sign, (low, high)), (got_sign, got_code) in zip(CONVERSIONS, found):
         assert got_sign == sign, f"{vin} mV sign"
         assert low <= got_code <= high, f"{vin} mV read {got_code}"
 
 
 def test_count_matches_strobe_that_saw_crossing(conversion_run):
-    found = results(conversion_run, RELEASE, range(9, 9 + len(CONVERSIONS)))
+    found = results(conversion_run, RELEASE, range(FIRST, FIRST + len(CONVERSIONS)))
     for number, (got_sign, got_code) in enumerate(found):
-        assert (got_sign, got_code) == counted(conversion_run, RELEASE, 9 + number)
+        assert (got_sign, got_code) == counted(conversion_run, RELEASE, FIRST + number)
 
 
 def test_count_rounds_to_nearest(conversion_run):
-    found = results(conversion_run, RELEASE, range(9, 9 + len(CONVERSIONS)))
+    found = results(conversion_run, RELEASE, range(FIRST, FIRST + len(CONVERSIONS)))
     for (vin, _, _), (_, got_code) in zip(CONVERSIONS, found):
         if vin == 0.0:
             continue
@@ -375,7 +378,7 @@ def test_count_rounds_to_nearest(conversion_run):
 
 def test_amp_closes_on_falling_edge_of_slot_64(conversion_run):
     for number in range(len(CONVERSIONS)):
-        frame = frame_start(RELEASE, 9 + number)
+        frame = frame_start(RELEASE, FIRST + number)
         assert amp_close(conversion_run, frame) == frame + 64 * PERIOD + HALF
 
 
@@ -395,10 +398,10 @@ def test_strobes_rising_edges_only_in_conversion(conversion_run):
 def test_search_converges(simulator, tmp_path, scale):
     tau8 = TAU * scale
     commands = start_commands(vin_mv=1.0, tau8_us=tau8 / 1000)
-    commands.append((frame_start(RELEASE, 11), "end", 0))
+    commands.append((frame_start(RELEASE, FIRST + 2), "end", 0))
     trace = run(simulator, commands, tmp_path)
     want, tried = search_reference(tau8)
-    check_frames(trace, RELEASE, SEARCH + ["convert"])
+    check_frames(trace, RELEASE, SETTLED + ["convert"])
     check_break_before_make(trace)
 
     assert search_trials(trace, RELEASE) == [code for code, _ in tried for _ in range(2)]
@@ -411,7 +414,7 @@ def test_search_converges(simulator, tmp_path, scale):
     assert final["trim"] == want
     assert abs(final["trim"] - nearest_code(tau8)) <= 1
     assert trace.at(frame_start(RELEASE, 9) - 1)["trimmed"] == 0
-    assert check_valid(trace) == [frame_start(RELEASE, 10) + PERIOD]
+    assert check_valid(trace) == [frame_start(RELEASE, FIRST + 1) + PERIOD]
 
 
 def test_search_strobes_both_edges(simulator, tmp_path):
@@ -479,7 +482,7 @@ def test_reset_mid_frame(simulator, tmp_path):
     middle = frame_start(RELEASE, 4) + 90 * PERIOD + 300
     release = middle + 7 * PERIOD
     commands = start_commands(vin_mv=-1.0) + [(middle, "rst_n", 0), (release, "rst_n", 1)]
-    commands.append((frame_start(release, 11), "end", 0))
+    commands.append((frame_start(release, FIRST + 2), "end", 0))
     trace = run(simulator, commands, tmp_path)
 
     assert trace.at(middle - 1)["amp"] == 1
@@ -489,11 +492,11 @@ def test_reset_mid_frame(simulator, tmp_path):
     assert (state["valid"], state["trimmed"], state["trim"]) == (0, 0, 8)
     assert trace.at(release + 2 * PERIOD) == state
 
-    check_frames(trace, release, SEARCH + ["convert"])
+    check_frames(trace, release, SETTLED + ["convert"])
     check_break_before_make(trace)
     assert search_trials(trace, release) == [code for code, _ in search_reference(TAU)[1] for _ in range(2)]
     assert trace.edges("trimmed") == [frame_start(release, 9) + PERIOD]
-    assert results(trace, release, [9]) == [(0, 74)]
+    assert results(trace, release, [FIRST]) == [(0, 74)]
 
 
 def test_release_with_en_low(simulator, tmp_path):
@@ -521,24 +524,24 @@ def test_en_falls_during_search(simulator, tmp_path):
 
 
 def test_standby_and_two_autozero_frames(simulator, tmp_path):
-    fall = frame_start(RELEASE, 10) + 80 * PERIOD
-    rise = frame_start(RELEASE, 13) + 40 * PERIOD
+    fall = frame_start(RELEASE, FIRST + 1) + 80 * PERIOD
+    rise = frame_start(RELEASE, FIRST + 4) + 40 * PERIOD
     commands = start_commands(vin_mv=50.0) + [(fall, "en", 0), (rise, "en", 1)]
-    commands.append((frame_start(RELEASE, 19), "end", 0))
+    commands.append((frame_start(RELEASE, FIRST + 10), "end", 0))
     trace = run(simulator, commands, tmp_path)
-    kinds = SEARCH + ["convert", "convert", "standby", "standby", "standby",
-                      "autozero", "autozero", "convert", "convert"]
+    kinds = SETTLED + ["convert", "convert", "standby", "standby", "standby",
+                       "autozero", "autozero", "convert", "convert"]
     check_frames(trace, RELEASE, kinds)
     check_break_before_make(trace)
 
     # the frame under way when en fell still delivers its result
-    assert check_valid(trace) == [frame_start(RELEASE, n) + PERIOD for n in (10, 11, 17, 18)]
-    assert results(trace, RELEASE, [9, 10, 16, 17]) == [(1, 11)] * 4
-    for index in (11, 12, 13):
+    assert check_valid(trace) == [frame_start(RELEASE, FIRST + n) + PERIOD for n in (1, 2, 8, 9)]
+    assert results(trace, RELEASE, [FIRST + n for n in (0, 1, 7, 8)]) == [(1, 11)] * 4
+    for index in (FIRST + 2, FIRST + 3, FIRST + 4):
         frame = frame_start(RELEASE, index)
         assert all(not (frame + HALF < time < frame + FRAME) for time, _, _ in trace.strobes)
-    assert trace.edges("ladder_en", False) == [frame_start(RELEASE, 11) + HALF]
-    assert trace.edges("ladder_en") == [frame_start(RELEASE, 14) + HALF]
+    assert trace.edges("ladder_en", False) == [frame_start(RELEASE, FIRST + 2) + HALF]
+    assert trace.edges("ladder_en") == [frame_start(RELEASE, FIRST + 5) + HALF]
 
 
 # d_cosim in ngspice

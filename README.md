@@ -58,6 +58,8 @@ Rows that are not met, and the parts of the specification that are not built yet
 | `make convert` | the whole converter at typical: reset, start-up trim search, then +1, -1, +80 and -80 mV, printing sign and code of each |
 | `make check` | pytest, then `signoff run signoff/eritau.toml` and `signoff run signoff/eritau_core.toml` (DRC, LVS and extraction of the drawn core, and its own row), whole |
 | `make all` | builds the controller for d_cosim, its Yosys netlist and its OpenSTA power, and draws the core (`make layout`, build/layout/eritau_core.gds, Magic DRC must be 0) |
+| `make crossings` | outside CI: each block's shortest bench at the six crossings of the specification's ranges (sweeps/crossings.toml), results in doc/crossings.md |
+| `make layout-png` | renders the drawn core to doc/eritau_core_layout.png with KLayout |
 
 `make check` is the project's test command, and `.ci/run` installs what it needs and runs it. The sign-off tool `signoff` is a tool that the project needs and does not ship. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list.
 
@@ -66,14 +68,15 @@ Rows that are not met, and the parts of the specification that are not built yet
 | Folder | Content |
 |---|---|
 | cells/ | one subcircuit per file: eritau_ota, eritau_tg, eritau_tg_a, eritau_core, eritau_bias, eritau_comparator, eritau_strobe, eritau_ladder, eritau_analog |
-| layout/ | Magic script that draws eritau_core, and a KLayout script that renders it to a PNG |
+| layout/ | Magic script that draws eritau_core, and a KLayout script that renders it to a PNG (doc/eritau_core_layout.png, generated) |
 | rtl/ | the conversion controller and its d_cosim wrapper |
 | benches/ | one ngspice deck or script per bench, and the controller's d_cosim instance |
 | measure/ | measurement code used by the benches |
 | tests/ | pytest tests, the controller's Icarus testbench, cases and planted faults |
 | flow/ | Yosys and OpenSTA scripts of the controller |
-| signoff/ | the sign-off configuration, the copied limits and the pending list |
-| doc/ | design review, design notes, controller reference |
+| signoff/ | the sign-off configurations, the copied limits and the pending list |
+| sweeps/ | the configuration of the crossings, which CI does not run |
+| doc/ | design review, design notes, controller reference, crossings, layout picture |
 
 ## Run time
 

@@ -80,7 +80,7 @@ The first frame after reset is a whole-frame auto-zero with valid low. Frames 1 
 | 5, 6 | sel_t16, sel_t128 | bit 2 decided, bit 1 set |
 | 7, 8 | sel_t16, sel_t128 | bit 1 decided, bit 0 set |
 
-For each trial the difference d = h(tap128) - h(tap16) is taken at the start of the next frame. The bit under trial is kept when d > 66 (tau too long, so more Gm is needed) and cleared otherwise. The final code is the trial whose |d - 66| was smallest, and of two equal trials the later one is kept. The search never tries code 0, so it never chooses it. The final code is applied, and trimmed rises, at the start of slot 1 of frame 9, which is normally the first conversion frame.
+For each trial the difference d = h(tap128) - h(tap16) is taken at the start of the next frame. The bit under trial is kept when d > 66 (tau too long, so more Gm is needed) and cleared otherwise. The final code is the trial whose |d - 66| was smallest, and of two equal trials the later one is kept. The search never tries code 0, so it never chooses it. The final code is applied, and trimmed rises, at the start of slot 1 of frame 9. With en high, frame 9 is a whole-frame auto-zero at the final code, because changing the code moves the OTA's offset and one auto-zero phase does not take up the step, and conversions start with frame 10. With en low, frame 9 is the first standby frame.
 
 ## Enable, override and reset
 

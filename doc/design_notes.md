@@ -26,9 +26,13 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 ## Benches
 
-**A whole-converter frame took 180 s of CPU.** With reltol of 1e-4 a 450 us run of the function deck took 30,878 time points (profile with rusage). reltol of 1e-3 halves the points, and the converter decks use it with gear integration. KLU took a further third off (808 against 1183 s for three frames at tt), and the transient decks use it, except the power deck: with KLU its operating point failed through gmin and source stepping, ngspice fell back to a transient operating point, and the run had not ended after 15 minutes of CPU, where it ends in about 3 minutes with the sparse solver. The offset bench checks its own tolerance: reltol of 1e-3 moved vos by 0.9 uV against 1e-4 at tt and 70 C without mismatch (30.2 against 29.3 uV), a thirtieth of its margin. The function and convert benches have not been run with reltol or the step halved.
+**A whole-converter frame took 180 s of CPU.** With reltol of 1e-4 a 450 us run of the function deck took 30,878 time points (profile with rusage). reltol of 1e-3 halves the points, and the converter decks use it with gear integration. KLU took a further third off (808 against 1183 s for three frames at tt), and the transient decks use it, except the power deck: with KLU its operating point failed through gmin and source stepping, ngspice fell back to a transient operating point, and the run had not ended after 15 minutes of CPU, where it ends in about 3 minutes with the sparse solver. The offset bench checks its own tolerance: reltol of 1e-3 moved vos by 0.9 uV against 1e-4 at tt and 70 C without mismatch (30.2 against 29.3 uV), a thirtieth of its margin. Each converter bench was run once by hand with reltol at 5e-4 and the step limit at 0.05 us, on the same extracted netlist as a run at the benches' own settings. The function bench at tt chose code 8 again and read +1, -1, +80 and -80 mV as 70, -73, 4 and -4 against 71, -73, 4 and -4 (31 against 18 minutes of CPU). The standby bench at ff_hot read +1 and -1 mV as 74 and -77 against 74 and -75 (14 against 9 minutes). The convert bench at tt gave tau 38.742 us at code 8 both ways, and the eight conversions matched except +2 and -2 mV, which read 60 and 62 against 61 and 61, so conformity was 0.31 against 0.27 dB (30 against 19 minutes). These three ran on the first layout of the core. One offset sample (seed 1, tt, 70 C) read -125.6 against -131.0 uV for the repeating state, and the offset_after bench at tt, 70 C read a shift of 3.904 against 3.900 uV, while its offset itself moved from 62.4 to 69.2 uV. The offset bench's own check is above.
 
-**The offset bench spent 120 us on a settled auto-zero.** Its operating point is solved with rst and az closed, so the first 120 us of the auto-zero phase only continue it. Starting 15 us before az opens gave 29.254 uV against 29.257 uV from clock 2 (tt, 70 C, reltol 1e-4), and the bench now starts there. The run with the strobes held off is no longer made in every sample; the first cut's comparison (31.569 against 31.572 uV at tt, 70 C) has not been repeated with the present comparator.
+**The offset bench measured a settled auto-zero, not the repeating state.** Its operating point was solved with rst and az closed, 15 us before az opened, so it never saw az close onto the output that S_ocm had parked on cm. That closure pulls vaz towards cm by C_out/(C_AZ + C_out) of vaz - cm, where vaz - cm is Gm/gm_aux times the raw offset, and the 135 us auto-zero phase keeps a share r of the error. Each offset sample now starts at clock 0 of a conversion frame from the settled auto-zero, runs the frame with the controller's edges, and runs it again with 8 mV pushed onto vaz during the park and again after az opens. The first run gives the frame's offset and the error e that it leaves on vaz, the second gives r and the input-referred offset of a vaz error, and the repeating state's offset adds e r/(1 - r) of that. The offset is d in va - cm = v_eq + d exp(t/tau), with tau from three points of the pushed run, since near zero offset the old two-point fit read tau as 22 to 355 us (ss_cold, code 11). With the first layout of the core the 30 samples read -131 to 327 uV (mean and 3 sigma 361 uV, r 0.20 to 0.34), against -20 to 117 uV from the settled auto-zero (signoff sim, tt, 70 C). The output net then carried 56 fF of wiring, and e was 1.3 to 1.4% of vaz - cm.
+
+**Six frames at zero input alternate instead of settling.** benches/offset_frames.sp runs the whole converter with the controller from reset at code 8, the input at cm and the comparators strobing, and turns two points of each frame's growth into its offset with tau from the offset bench. Run by hand on the offset bench's netlist of seed 1 (tt, 70 C, the drawn core with the short output net), where the bench gave -100 uV for the frame from a settled auto-zero and -131 uV for the repeating state, the six frames read -153, +279, -147, +260, -194 and +395 uV, and vaz when az opened alternated between 402.8 and 399.1 mV. With an offset this small no frame decides, so va still holds about 80 mV of growth when the next frame starts, and the reset dumps C_A's charge into cm just before az closes. A variant of the offset_after bench whose frame before grows +-0.15 mV to the frame's end showed it: cm was 5.6 mV high or 14.2 mV low when az closed, vaz moved by about 0.8 of that in the first 14 us of auto-zero, and the next frame's offset moved from 63 to -307 and +488 uV (by hand, same netlist). Keeping amp closed until rst and ocm had closed changed nothing, and C_AZ with its bottom plates on cm (netlist edited by hand) took only 7% off, so neither was kept. The offset bench starts from a settled cm and does not see this, and the case is listed.
+
+**The offset samples ran with the strobes and the clock held off.** The 30 samples of the settled-auto-zero bench read the same with both held off as with both running through the growth, within 0.049 uV (by hand, tt, 70 C), and a sample then took 17 s of CPU against 103 s. The offset bench holds them off. reltol of 1e-3 moved that bench's figure by 0.9 uV against 1e-4 (tt, 70 C, no mismatch).
 
 **The offset bench read 1.2 V of growth.** Its front-end source was written as cm plus cm, so the sample was 0.5 V. It now copies cm through a controlled source.
 
@@ -71,9 +75,11 @@ The fix is in the circuit. Each decide node, each side of the SR latch and each 
 
 **The bias started without its start-up circuit.** During the supply ramp pbias lagged vdd through xnwide's drain capacitance, which started the core (about 45 us at ff_hot). A 1 pF MIM from pbias to vdd keeps the core gates on vdd during supply steps, so the start-up circuit is what starts the bias.
 
+**The ladder drew 1.208 uA at ss with res and cap low.** That crossing puts res_high_po at its low corner with slow transistors (make crossings). Its units are 31.2 um long instead of 30.5 um, and it then draws 1.182 uA there and 0.90 to 1.08 uA at the locked corners (ladder bench, signoff sim).
+
 **The ladder's cm took 44 us to recover from the 5 pF dump.** The first decoupling (10 pF on cm and 5 pF on each threshold) was too large against the 250 kOhm source. It is now 6.3 pF on cm and 2 pF on each threshold, and cm recovers in 25 to 37 us, well before the next auto-zero ends.
 
-**+1 mV read 66 at tt after the search.** With the drawn core the search chose code 8 at tt, and the first conversion read +1 mV as 66 against 74, while -1, +80 and -80 mV read -74, 4 and -4 (function bench, CI of 3b09962). The final code is applied at the start of that conversion frame, which has one auto-zero phase. The suspect is the offset step of the code change left over by that phase. It has not been confirmed by a run, and the fix to try is a whole-frame auto-zero after the search.
+**+1 mV read 66 at tt after the search.** With the drawn core the search chose code 8 at tt, and the first conversion read +1 mV as 66 against 74, while -1, +80 and -80 mV read -74, 4 and -4 (function bench, CI of 3b09962). The final code was applied in slot 1 of that conversion frame, which has one auto-zero phase of 135 us, and changing the code moves the OTA's offset. The controller now runs a whole-frame auto-zero at the final code before the first conversion (frame 9), and `signoff sim` of the function bench at tt then read +1, -1, +80 and -80 mV as 71, -73, 4 and -4 after the search chose 8 (3 counts). The first conversion still reads 3 counts short, as if 0.2 mV were added, and the second reads right. The frame costs 400 us more in the function bench and in every start-up.
 
 **The standby bench held a stale code.** It sets the trim through trim_ovr to the code that the search chooses at ff_hot. That was 4 before the core was drawn and 5 after, so both +-1 mV read long (80 and -83, CI of 3b09962). It now holds 5, and reads 74 and -75 (signoff sim, ff_hot).
 
@@ -82,6 +88,8 @@ The fix is in the circuit. Each decide node, each side of the SR latch and each 
 ## Layout
 
 **The drawn core added 300 uV of offset.** With the extracted core the offset bench read 346 uV where the schematic core reads 37 uV (tt, 70 C, no mismatch, by hand). Deleting groups of coupling capacitors from the extraction showed the phase lines at fault, and among them smp and smpb (374 uV with only their couplings kept, 130 uV with only their couplings to vsel). smp and the select switch open on the same edge, so vsel floats while the sample switch turns off, and the skewed smp and smpb edges kick it through about 3.5 fF each.
+
+**The OTA output carried 56 fF of wiring.** In the first layout the three output switches sat with the other switches, and the output net ran from the cascodes to them past vss straps and a trim line (26 fF to vss, 6.8 fF to trim0). Every frame's closure of az onto the parked output then left about 1.4% of vaz - cm on vaz after the auto-zero phase (offset bench, above). S_amp, S_az and S_ocm now sit in two rows beside the output cascodes, whose drains are aligned, and va, vaz and cm carry the length. The output net has 8.8 fF of wiring, e falls to about 0.4% of vaz - cm, and the core is 51,059 um2 (extraction by signoff). The repeating-state offset still read -477 to 131 uV (mean and 3 sigma 351 uV, signoff sim, tt, 70 C), a different draw of the mismatch because the extracted devices come in another order. The samples far from the mean are those with vaz - cm beyond about 80 mV, where e and r both grow: at -145 mV e was 1.9% and r 0.36. The raw offset is 5.3 mV sigma (OTA alone, 20 seeds, tt, 70 C, by hand). A 1 mV step on each gate in turn, weighted by an assumed Pelgrom coefficient of 4.5 to 5 mV um, put two thirds of it in the nMOS mirrors, but mirrors and loads of four times the area gave only 4.8 mV sigma in the same 20 seeds, and 189 uV for the repeating state with the schematic core (signoff sim), so the estimate does not hold for the kit's mismatch model and the change was not kept. The row stays listed.
 
 **The extracted core costs a quarter more CPU.** A tau run at code 8 took 34.4 s with the extracted core against 27.4 s with the schematic (tt). Dropping the 1,148 coupling capacitors under 1 fF saved nothing; the added time points and the drawn devices' own diffusions account for it. The kit's MIM units extract with 55 fF each between their plates besides the device, 219 fF of the 409 fF of wiring on va, which lengthens tau by about 4% at every code.
 
