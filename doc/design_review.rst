@@ -57,8 +57,9 @@ Results name the bench and corner; "sim" runs were made with ``signoff sim`` and
      - misses offset
      - Ladder on for the whole frame while en is 1.
      - offset_after bench: a frame that converts +80 or -80 mV, then the measured frame. cm when az closes read
-       499.55 mV after either and after 0 mV, and the offset moved by 3.9 uV at tt and 2.2 uV at ff_hot, 70 C
-       (sim, first layout of the core), against 15 uV in the row offset_after_80mv. A frame that ends undecided,
+       499.55 mV at tt and 499.47 mV at ff_hot after either and after 0 mV, and the offset moved by 3.8 uV at tt
+       and 2.1 uV at ff_hot, 70 C
+       (CI of 006efa6), against 15 uV in the row offset_after_80mv. A frame that ends undecided,
        with about 80 mV left on va, leaves cm 5.6 mV high or 14 mV low when az closes and moved the next frame's
        offset by -370 and +425 uV (by hand, seed 1, tt, 70 C). Listed as undecided_frame.
    * - 7
@@ -155,9 +156,9 @@ Results name the bench and corner; "sim" runs were made with ``signoff sim`` and
      - breaks function
      - Warm-up long enough for the C_AZ chosen (plan).
      - standby bench and row function_standby at ff_hot: 10 counts in CI of 3b09962, because it held the
-       pre-layout code 4 where the search chose 5; at code 5 it reads 2 counts (sim, ff_hot). The two warm-up
+       pre-layout code 4 where the search chose 5; at code 5 it reads 3 counts (CI of 006efa6). The two warm-up
        frames after en were kept. After the search a whole-frame auto-zero at the final code now precedes the
-       first conversion, which took +1 mV at tt from 66 to 71 (function bench, sim).
+       first conversion, which took +1 mV at tt from 66 to 71 (function bench, CI of 006efa6).
    * - 17
      - az closing onto the parked output pulls vaz by C_out/C_AZ of 10 vos each frame, and the offset bench does
        not see the build-up.
@@ -166,7 +167,7 @@ Results name the bench and corner; "sim" runs were made with ``signoff sim`` and
      - The output switches carry dummies on their far side only (eritau_tg_a) and sit beside the output
        cascodes, so the output net has 8.8 fF of wiring (56 fF before). The offset bench starts at clock 0 and
        reports the repeating state from the frame's own error and r: 351 uV, mean and 3 sigma at tt, 70 C
-       (sim), against 150 uV. Listed, with the attempts in the design notes. The six-frame run at seed 1 did not
+       (CI of 006efa6), against 150 uV. Listed, with the attempts in the design notes. The six-frame run at seed 1 did not
        confirm the bench: its frames alternated between -194 and +395 uV where the bench gave -131 uV, through
        the case of row 6 (design notes).
    * - 18

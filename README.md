@@ -22,32 +22,41 @@ Eritau is a logarithmic slope ADC on SKY130 for one channel of a wearable ECG an
 
 ## Results
 
-Figures come from the clean-clone CI run of commit 3b09962 ("CI"), where every deck that instantiates the core simulates its extraction (capacitance only) and the other blocks their schematics. That run ended in SIGNOFF FAIL, because function_typical and function_standby were missed and not listed.
+Figures come from the clean-clone CI run of commit 006efa6 ("CI"), where every deck that instantiates the core simulates its extraction (capacitance only) and the other blocks their schematics. That run ended in SIGNOFF OPEN: every row that failed is on the pending list. The drawn core passed its own configuration (SIGNOFF PASS).
 
-| Row | Limit | tt | ss_cold | ff_hot | Status | Run |
+| Row | Limit | tt | ss_cold | ff_hot | Status | Netlist |
 |---|---|---|---|---|---|---|
-| function at typical: worst code error after the trim search, +-1 and +-80 mV | 6 counts | 8 | | | not met | CI |
-| function at every corner | 6 counts | 8 | 2 | 1 | not met | CI |
-| tau at the trim code | 36.8 to 43.2 us | 38.7 | 40.0 | 40.9 | met | CI |
-| log conformity, +-2, 5, 20, 50 mV, extracted core | 1.0 dB | 0.27 | 0.15 | 0.68 | met | CI |
-| offset after auto-zero, mean and 3 sigma, 30 samples, 70 C | +-150 uV | -20 to 117 | | | met | CI |
-| noise, estimate from .noise and kT/C, 70 C | 80 uV | 121.7 | 121.5 | 124.2 | not met | CI |
-| power with the controller and the ladder, 1 mV | 4 uW | 3.04 | | | met | CI |
-| Gm flatness over +-100 mV (worse of output held and following) | 5% | 3.5 | 5.7 | 3.1 | not met | CI |
-| trim range down / up | 30% each | 57.3 / 47.1 | 58.2 / 48.0 | 56.4 / 45.6 | met | CI |
-| auto-zero loop phase margin | 50 deg | 87.8 | 88.1 | 87.5 | met | CI |
-| bias start-up after a supply ramp | 100 us | 9.5 | 10.4 | 7.6 | met | CI |
-| OTA gain (offset budget, project's own) | 80 dB | 77.7 | 79.0 | 75.2 | not met | CI |
-| auto-zero residual after one frame (project's own) | 1% | 0.67 | 2.06 | 0.17 | not met | CI |
-| +-1 mV after a standby with vaz 0.5 V off (project's own) | 6 counts | | | 10, then 2 | met once mended | CI, then signoff sim |
-| comparator threshold, mean and 3 sigma, 30 samples (project's own) | +-9 mV | -6.4 to 8.6 | | | met | CI |
-| comparator decisions that differ from a 50 ps step, 48 decisions (project's own) | 0 | 0 | 0 | 0 | met | CI |
-| reference decisions 2 and 20 mV past a threshold without the input's sign, 32 (project's own) | 0 | 0 | 0 | 0 | met | CI |
-| strobe width (project's own) | 50 to 100 ns | 70.7 | 80.2 | 67.6 | met | CI |
+| function at typical: worst code error after the trim search, +-1 and +-80 mV | 6 counts | 3 | | | met | extracted core |
+| function at every corner | 6 counts | 3 | 2 | 2 | met | extracted core |
+| tau at the trim code | 36.8 to 43.2 us | 38.7 | 40.0 | 40.9 | met | extracted core |
+| log conformity, +-2, 5, 20, 50 mV | 1.0 dB | 0.36 | 0.15 | 0.46 | met | extracted core |
+| offset in the repeating state, mean and 3 sigma, 30 samples, 70 C | +-150 uV | -309 to 351 | | | not met | extracted core |
+| noise, estimate from .noise and kT/C, 70 C | 80 uV | 121.7 | 121.5 | 124.2 | not met | schematic |
+| power with the controller and the ladder, 1 mV | 4 uW | 3.02 | | | met | extracted core |
+| Gm flatness over +-100 mV (worse of output held and following) | 5% | 3.5 | 5.7 | 3.1 | not met | schematic |
+| trim range down / up | 30% each | 57.3 / 47.1 | 58.2 / 48.0 | 56.4 / 45.6 | met | schematic |
+| auto-zero loop phase margin | 50 deg | 87.8 | 88.1 | 87.5 | met | schematic |
+| bias start-up after a supply ramp | 100 us | 9.5 | 10.4 | 7.6 | met | schematic |
+| OTA gain (offset budget, project's own) | 80 dB | 77.7 | 79.0 | 75.2 | not met | schematic |
+| auto-zero residual after one frame (project's own) | 1% | 0.67 | 2.06 | 0.17 | not met | schematic |
+| +-1 mV after a standby with vaz 0.5 V off (project's own) | 6 counts | | | 3 | met | extracted core |
+| change of the offset after a +-80 mV frame, 70 C (project's own) | 15 uV | 3.8 | | 2.1 | met | extracted core |
+| comparator threshold, mean and 3 sigma, 30 samples (project's own) | +-9 mV | -6.4 to 8.6 | | | met | schematic |
+| comparator decisions that differ from a 50 ps step, 48 decisions (project's own) | 0 | 0 | 0 | 0 | met | schematic |
+| reference decisions 2 and 20 mV past a threshold without the input's sign, 32 (project's own) | 0 | 0 | 0 | 0 | met | schematic |
+| strobe width (project's own) | 50 to 100 ns | 70.7 | 80.2 | 67.6 | met | schematic |
+| ladder current (project's own) | 1.2 uA | 0.98 | 0.90 | 1.08 | met | schematic |
+| Gm/gm_aux of the drawn core at code 8 (project's own, signoff/eritau_core.toml) | 7 to 10.5 | 8.55 | 8.40 | 8.56 | met | extracted core |
 
-The start-up search chose codes 8, 11 and 5 at tt, ss_cold and ff_hot, the codes the convert bench chose from its own tau runs. At ss_cold and ff_hot +-1 and +-80 mV read within 2 counts. At tt +1 mV read 66 against 74, while -1, +80 and -80 mV read -74, 4 and -4, and that case is open. The standby bench held the trim at code 4, the search's choice before the core was drawn, so both +-1 mV read long (80 and -83); it now holds code 5, and `signoff sim` of that bench at ff_hot read 74 and -75 (2 counts). It has not been rerun in CI. The comparators' outputs move 69, 73 and 84 ns after the clock edge of their strobe at ff_hot, tt and ss_cold (decision bench, CI).
+The start-up search chose codes 8, 11 and 5 at tt, ss_cold and ff_hot, the codes that the convert bench chose from its own tau runs. After the search a whole-frame auto-zero at the final code comes before the first conversion. At tt +1, -1, +80 and -80 mV read 71, -72, 4 and -4, at ss_cold 74, -75, 5 and -5, and at ff_hot 74, -76, 4 and -4. The comparators' outputs move 69, 73 and 84 ns after the clock edge of their strobe at ff_hot, tt and ss_cold (decision bench, CI).
 
-The core is drawn by layout/eritau_core.tcl: 48,116 um2 (295.7 by 162.7 um), with DRC clean in Magic and KLayout and LVS matching (signoff/eritau_core.toml, run outside CI). Its row core_az_ratio (Gm/gm_aux of the extracted core at code 8) read 8.4 to 8.6 in a run of that configuration outside CI; `make check` did not reach it in CI, since the main configuration failed first.
+The offset bench measures the state that repeats from frame to frame: it starts at clock 0 of a conversion frame and adds the error that each frame's auto-zero leaves on vaz. That state misses the offset limit, and a six-frame run at zero input showed a larger effect that the bench does not see, in which a frame that does not decide disturbs cm just before the next auto-zero. Both are listed in signoff/pending, and doc/design_notes.md gives the runs.
+
+The core is drawn by layout/eritau_core.tcl: 51,059 um2 (295.7 by 172.7 um), with DRC clean in Magic and KLayout and LVS matching (signoff/eritau_core.toml, CI). The three output switches sit beside the OTA's output cascodes, so the output net carries 8.8 fF of wiring. doc/eritau_core_layout.png shows it.
+
+![eritau_core layout](doc/eritau_core_layout.png)
+
+`make crossings` ran each block's shortest bench at the six crossings of the specification's ranges outside CI; doc/crossings.md gives every figure, and the rows missed there are listed.
 
 Rows that are not met, and the parts of the specification that are not built yet, are listed in signoff/pending with their reasons. CI prints that list.
 
@@ -80,4 +89,4 @@ Rows that are not met, and the parts of the specification that are not built yet
 
 ## Run time
 
-The clean-clone CI run of 3b09962 took 28 minutes 20 seconds on this machine with eight cores, inside the 30 minutes, but 179 minutes of CPU, over the 150 minutes aimed at. The extracted core costs about a quarter more CPU in every converter run than the schematic (a tau run at code 8 took 34.4 against 27.4 s, by hand), and a converter frame of the drain-steered OTA took about 70 s with the schematic core (convert bench by hand), against 52 s before. The converter decks use gear integration, reltol of 1e-3, KLU, a step limit of 0.1 us and xtrtol of 7 (ngspice otherwise drops trtol to 1 when XSPICE devices are present, which nearly doubles the time points).
+The clean-clone CI run of 006efa6 took 27 minutes 20 seconds on this machine with eight cores, inside the 30 minutes, but 175.5 minutes of CPU (10,444 s user and 86 s system), over the 150 minutes aimed at, and that is listed in signoff/pending. By the run folders, function took 57 minutes, convert 50, offset 14, comparator 14, decision 13, ota 8, standby 7, power 4 and every other bench 3 or less. A converter frame costs about 80 s of CPU, most of it in the time points at the clock edges and at the 0.1 us step limit. The converter decks use gear integration, reltol of 1e-3, KLU, a step limit of 0.1 us and xtrtol of 7 (ngspice otherwise drops trtol to 1 when XSPICE devices are present, which nearly doubles the time points).
