@@ -37,7 +37,7 @@ The convert_tau bench runs the convert bench's tau characterisation at code 8 al
 
 ## Results
 
-Figures are from `make crossings` on commit 6853028. Each run is `signoff sim -j 1 --samples 0` of one bench at one crossing. build/crossings/ keeps each run's printed output (BENCH.CROSSING.txt), the figures from its log (BENCH.CROSSING.figures), its CPU time and its run folder. Met and missed are signoff's own verdicts. The tables give every figure that a deck prints under its own name, and the measures behind them stay in the run records.
+Figures are from `make crossings` on commit 6853028, with the first layout of the core, before its output switches moved beside the OTA. Each run is `signoff sim -j 1 --samples 0` of one bench at one crossing. build/crossings/ keeps each run's printed output (BENCH.CROSSING.txt), the figures from its log (BENCH.CROSSING.figures), its CPU time and its run folder. Met and missed are signoff's own verdicts. The tables give every figure that a deck prints under its own name, and the measures behind them stay in the run records.
 
 Every run ended with figures, and every block kept working at every crossing: the comparators took the input's polarity and decided 1 mV either side of each threshold, the one-shot gave all 12 pulses and no misplaced one, the bias started, and the auto-zero loop kept negative feedback.
 
