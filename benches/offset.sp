@@ -76,6 +76,11 @@ meas tran vaz_held_pushed find v(xanalog.xcore.vaz) at=200u
 * va - cm = v_eq + d exp(t/tau) from amp closing, and the offset is d. Three points of the pushed run
 * give tau whatever v_eq, and two points then give d even where it is near zero
 let tau_us = 30 / ln((pushed100 - pushed70) / (pushed70 - pushed40))
+* a sample that does not regenerate voids its run through an undefined vector
+let growth = (pushed100 - pushed70) / (pushed70 - pushed40)
+if growth lt 1.5
+  let void = no_regeneration
+end
 let at40 = exp(40 / tau_us)
 let at100 = exp(100 / tau_us)
 let at230 = exp(230 / tau_us)

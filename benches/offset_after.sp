@@ -76,7 +76,18 @@ meas tran early find grow at=661.25u
 meas tran late find grow at=791.25u
 meas tran cm_now find v(cm) at=406.25u
 
-* tran1 has nothing before, tran2 +80 mV and tran3 -80 mV
+* tran1 has nothing before, tran2 +80 mV and tran3 -80 mV; a run whose sample grows less than tenfold
+* over the 130 us voids the bench through an undefined vector
+let least = tran1.late / tran1.early
+if tran2.late / tran2.early lt least
+  let least = tran2.late / tran2.early
+end
+if tran3.late / tran3.early lt least
+  let least = tran3.late / tran3.early
+end
+if least lt 10
+  let void = no_regeneration
+end
 let vos_uv = 1e6 * tran1.early * exp(-100 * ln(abs(tran1.late / tran1.early)) / 130)
 let vos_pos_uv = 1e6 * tran2.early * exp(-100 * ln(abs(tran2.late / tran2.early)) / 130)
 let vos_neg_uv = 1e6 * tran3.early * exp(-100 * ln(abs(tran3.late / tran3.early)) / 130)

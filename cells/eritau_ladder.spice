@@ -4,6 +4,8 @@
 xtop high enb vref vref sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ lvt tracks xbottom over corners
 xbottom low en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xtop at tt
 
+* units of 31.2 um keep the current under 1.2 uA with res_high_po at its low corner and slow transistors
+
 * lower arm, 12.8 units
 xr1 low lower1 vss sky130_fd_pr__res_high_po w=0.35 l=31.2 $ unit, 32 kohm
 xr2 lower1 lower2 vss sky130_fd_pr__res_high_po w=0.35 l=31.2 $ unit, 32 kohm
@@ -74,8 +76,8 @@ xr55 upper1 high vss sky130_fd_pr__res_high_po w=0.35 l=31.2 $ unit, 32 kohm
 * decoupling
 xccm0 cm vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ four units of 3.9 pF: 15.5 pF for the kT/C of cm
 xccm1 cm vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ in the noise budget (16 uV at 70 C); cm recovers from
-xccm2 cm vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ the 5 pF dump in 47 us (tt), well before az opens,
-xccm3 cm vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 140 us or more after it
+xccm2 cm vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ the 5 pF dump in 47 us (tt), but after a frame that
+xccm3 cm vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ did not decide the dump comes 5 us before az closes
 xcvthp vthp vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF against comparator kickback
 xcvthn vthn vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF against comparator kickback
 
