@@ -32,6 +32,8 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **Six frames at zero input alternate instead of settling.** benches/offset_frames.sp runs the whole converter with the controller from reset at code 8, the input at cm and the comparators strobing, and turns two points of each frame's growth into its offset with tau from the offset bench. Run by hand on the offset bench's netlist of seed 1 (tt, 70 C, the drawn core with the short output net), where the bench gave -100 uV for the frame from a settled auto-zero and -131 uV for the repeating state, the six frames read -153, +279, -147, +260, -194 and +395 uV, and vaz when az opened alternated between 402.8 and 399.1 mV. With an offset this small no frame decides, so va still holds about 80 mV of growth when the next frame starts, and the reset dumps C_A's charge into cm just before az closes. A variant of the offset_after bench whose frame before grows +-0.15 mV to the frame's end showed it: cm was 5.6 mV high or 14.2 mV low when az closed, vaz moved by about 0.8 of that in the first 14 us of auto-zero, and the next frame's offset moved from 63 to -307 and +488 uV (by hand, same netlist). Keeping amp closed until rst and ocm had closed changed nothing, and C_AZ with its bottom plates on cm (netlist edited by hand) took only 7% off, so neither was kept. The offset bench starts from a settled cm and does not see this, and the case is listed.
 
+**The offset_after bench passed with the amplifier switch held open.** With amp never closing, its shift read 3.57 uV, inside the row, because a sample that does not grow still gives two equal points (by hand, tt, 70 C). Both offset benches now void their run through an undefined vector when the sample does not regenerate (growth of less than tenfold over 130 us in offset_after, a ratio of successive growth steps under 1.5 in the offset bench's pushed run), and with amp held open both then ended in an ngspice error.
+
 **The offset samples ran with the strobes and the clock held off.** The 30 samples of the settled-auto-zero bench read the same with both held off as with both running through the growth, within 0.049 uV (by hand, tt, 70 C), and a sample then took 17 s of CPU against 103 s. The offset bench holds them off. reltol of 1e-3 moved that bench's figure by 0.9 uV against 1e-4 (tt, 70 C, no mismatch).
 
 **The offset bench read 1.2 V of growth.** Its front-end source was written as cm plus cm, so the sample was 0.5 V. It now copies cm through a controlled source.
