@@ -15,14 +15,15 @@ ven en 0 {vdd}
 vtrimovr trim_ovr 0 0
 vtrimin trim_in 0 0
 
-* front end: the sample rides on the converter's own cm, through 10 kOhm. Frame 0 auto-zeroes, frames
-* 1 to 8 search, frame 9 auto-zeroes at the final code, and frames 10 to 13 convert; each value is set
-* 50 us into its frame, before its sample phase
+* front end: the sample rides on a copy of the converter's cm, through 10 kOhm. The copy is referred
+* to ground, as the front end's output stage is, so the sample's charge does not return through cm.
+* Frame 0 auto-zeroes, frames 1 to 8 search, frame 9 auto-zeroes at the final code, and frames 10 to
+* 13 convert; each value is set 50 us into its frame, before its sample phase
 .param frame = {160 / fclk}
 .param first = {10u + 10 * frame + 50u}
-vsig sig 0 pwl(0 0 {first} 0 {first + 1u} 1m {first + frame} 1m {first + frame + 1u} -1m
+ecopy copy 0 cm 0 1
+vsig front copy pwl(0 0 {first} 0 {first + 1u} 1m {first + frame} 1m {first + frame + 1u} -1m
 + {first + 2 * frame} -1m {first + 2 * frame + 1u} 80m {first + 3 * frame} 80m {first + 3 * frame + 1u} -80m)
-efront front cm sig 0 1
 rfront front vin 10k
 
 xanalog vdd 0 vref vin cm clk ladder_en rst smp sel_in sel_t16 sel_t128 az ocm amp

@@ -19,14 +19,16 @@ rfront front vin 10k
 
 * switch edges of a conversion frame, T = 2.5 us: a switch opens on the rising edge that starts a slot
 * and closes on the falling edge in its middle. The operating point is the settled auto-zero of the
-* frame before, az opens at clock 0, and the output is parked on cm before az closes at 2.5 T
+* frame before, az opens at clock 0, and the output is parked on cm for the park's clocks before az
+* closes, as in the controller
 .param t = {1 / fclk}
-vaz az 0 pwl(0 {vdd} 1n 0 {2.5 * t} 0 {2.5 * t + 1n} {vdd} {56 * t} {vdd} {56 * t + 1n} 0)
-vocm ocm 0 pwl(0 0 {0.5 * t} 0 {0.5 * t + 1n} {vdd} {2 * t} {vdd} {2 * t + 1n} 0
-+ {56.5 * t} 0 {56.5 * t + 1n} {vdd} {64 * t} {vdd} {64 * t + 1n} 0)
-vrst rst 0 pwl(0 {vdd} {57 * t} {vdd} {57 * t + 1n} 0)
-vsmp smp 0 pwl(0 0 {57.5 * t} 0 {57.5 * t + 1n} {vdd} {64 * t} {vdd} {64 * t + 1n} 0)
-vselin sel_in 0 pwl(0 0 {57.5 * t} 0 {57.5 * t + 1n} {vdd} {64 * t} {vdd} {64 * t + 1n} 0)
+.param park = 16
+vaz az 0 pwl(0 {vdd} 1n 0 {(park + 0.5) * t} 0 {(park + 0.5) * t + 1n} {vdd} {60 * t} {vdd} {60 * t + 1n} 0)
+vocm ocm 0 pwl(0 0 {0.5 * t} 0 {0.5 * t + 1n} {vdd} {park * t} {vdd} {park * t + 1n} 0
++ {60.5 * t} 0 {60.5 * t + 1n} {vdd} {64 * t} {vdd} {64 * t + 1n} 0)
+vrst rst 0 pwl(0 {vdd} {61 * t} {vdd} {61 * t + 1n} 0)
+vsmp smp 0 pwl(0 0 {61.5 * t} 0 {61.5 * t + 1n} {vdd} {64 * t} {vdd} {64 * t + 1n} 0)
+vselin sel_in 0 pwl(0 0 {61.5 * t} 0 {61.5 * t + 1n} {vdd} {64 * t} {vdd} {64 * t + 1n} 0)
 vamp amp 0 pwl(0 0 {64.5 * t} 0 {64.5 * t + 1n} {vdd})
 vladder ladder_en 0 {vdd}
 vidle idle 0 0
@@ -37,15 +39,15 @@ vt0 trim0 0 {vdd * (code - 2 * floor(code / 2))}
 
 * 15 nA for 1 us moves vaz by about 8 mV while az is open: once in the park, to see how much of it
 * the auto-zero phase keeps, and once after az opens, so that the pushed run grows from about -1 mV
-ipush 0 xanalog.xcore.vaz pwl(0 0 2u 0 2.01u {push} 3u {push} 3.01u 0 148u 0 148.01u {push} 149u {push}
-+ 149.01u 0)
+ipush 0 xanalog.xcore.vaz pwl(0 0 2u 0 2.01u {push} 3u {push} 3.01u 0 150.5u 0 150.51u {push} 151.5u {push}
++ 151.51u 0)
 
 xanalog vdd 0 vref vin cm clk ladder_en rst smp sel_in idle idle az ocm amp
 + strobe_en idle trim3 trim2 trim1 trim0 cmp_hi cmp_lo eritau_analog
 chi cmp_hi 0 2f
 clo cmp_lo 0 2f
 
-.save v(xanalog.va) v(cm) v(xanalog.xcore.vaz)
+.save v(xanalog.va) v(cm) v(xanalog.xcore.vaz) v(az)
 * reltol of 1e-3 moved vos by 0.9 uV against 1e-4 (tt, 70 C) and halves the time
 .options reltol=1e-3 method=gear klu
 .tran 0.1u 395u
@@ -53,14 +55,18 @@ clo cmp_lo 0 2f
 .control
 run
 let grow = v(xanalog.va) - v(cm)
+meas tran az_closes when v(az)=0.8 rise=1
+meas tran az_opens when v(az)=0.8 fall=2
+let settling = az_closes + 1.25u
+let left_at = az_opens - 0.1u
 meas tran early find grow at=261.25u
 meas tran late find grow at=391.25u
 meas tran vaz_settled find v(xanalog.xcore.vaz) at=0
 meas tran vaz_parked find v(xanalog.xcore.vaz) at=5u
-meas tran vaz_left find v(xanalog.xcore.vaz) at=139.9u
+meas tran vaz_left find v(xanalog.xcore.vaz) at=$&left_at
 meas tran vaz_held find v(xanalog.xcore.vaz) at=200u
-meas tran out_low min v(xanalog.xcore.vaz) from=6.5u to=139.9u
-meas tran cm_at_az find v(cm) at=6.25u
+meas tran out_low min v(xanalog.xcore.vaz) from=$&settling to=$&left_at
+meas tran cm_at_az find v(cm) at=$&az_closes
 
 alterparam push = 15n
 reset
@@ -70,7 +76,8 @@ meas tran pushed40 find grow at=201.25u
 meas tran pushed70 find grow at=231.25u
 meas tran pushed100 find grow at=261.25u
 meas tran vaz_pushed find v(xanalog.xcore.vaz) at=5u
-meas tran vaz_left_pushed find v(xanalog.xcore.vaz) at=139.9u
+let pushed_left_at = tran1.left_at
+meas tran vaz_left_pushed find v(xanalog.xcore.vaz) at=$&pushed_left_at
 meas tran vaz_held_pushed find v(xanalog.xcore.vaz) at=200u
 
 * va - cm = v_eq + d exp(t/tau) from amp closing, and the offset is d. Three points of the pushed run

@@ -57,7 +57,7 @@ while frame le 6
   let amp_at = 16.25e-6 + frame * 400e-6 + 161.25e-6
   let at100 = amp_at + 100e-6
   let at160 = amp_at + 160e-6
-  let at_vaz = amp_at - 21.35e-6
+  let at_vaz = amp_at - 11.35e-6
   meas tran x100 find grow at=$&at100
   meas tran x160 find grow at=$&at160
   meas tran vaz_left find v(xanalog.xcore.vaz) at=$&at_vaz

@@ -14,8 +14,8 @@ vtrimovr trim_ovr 0 {vdd}
 vcode3 trim_in3 0 {vdd}
 vcode0 trim_in0 0 0
 
-efront front cm sig 0 1
-vsig sig 0 1m
+ecopy copy 0 cm 0 1
+vsig front copy 1m
 rfront front vin 10k
 
 xanalog vdd 0 vref vin cm clk ladder_en rst smp sel_in sel_t16 sel_t128 az ocm amp

@@ -1,4 +1,4 @@
-eritau standby: conversions of +1 and -1 mV after a standby that left vaz 0.5 V off, controller in d_cosim
+eritau standby: +1 and -1 mV after a standby that left vaz 0.5 V off, then 0.12 mV after a late decision
 .include ../cells/eritau_analog.spice
 .include controller.inc
 
@@ -15,7 +15,7 @@ vclk clk_src 0 pulse(0 {vdd} 1.25u 5n 5n {0.5/fclk-5n} {1/fclk})
 rclk clk_src clk 1k
 
 * frame 0 auto-zeroes from 16.25 us, frame 1 stands by, en is sampled high at the start of frame 2,
-* frames 2 and 3 auto-zero, frames 4 and 5 convert
+* frames 2 and 3 auto-zero, frames 4 to 7 convert
 .param frame = {160 / fclk}
 .param start = 16.25u
 vrstn rst_n 0 pwl(0 0 10u 0 10.005u {vdd})
@@ -34,10 +34,13 @@ vpull pull 0 pwl(0 0 {start + 1.1 * frame} 0 {start + 1.1 * frame + 5n} 1 {start
 spull drift xanalog.xcore.vaz pull 0 pullswitch
 .model pullswitch sw(vt=0.5 ron=1meg roff=1e15)
 
-* front end: +1 mV for frame 4, -1 mV for frame 5, each set 50 us into its frame, before its sample
+* front end: +1 mV for frame 4 and -1 mV for frame 5, then -0.6 mV, which decides late, and
+* 0.12 mV, which must not decide; each is set 50 us into its frame, before its sample
 .param first = {start + 4 * frame + 50u}
-vsig sig 0 pwl(0 0 {first} 0 {first + 1u} 1m {first + frame} 1m {first + frame + 1u} -1m)
-efront front cm sig 0 1
+ecopy copy 0 cm 0 1
+vsig front copy pwl(0 0 {first} 0 {first + 1u} 1m {first + frame} 1m {first + frame + 1u} -1m
++ {first + 2 * frame} -1m {first + 2 * frame + 1u} -0.6m {first + 3 * frame} -0.6m
++ {first + 3 * frame + 1u} 0.12m)
 rfront front vin 10k
 
 xanalog vdd 0 vref vin cm clk ladder_en rst smp sel_in sel_t16 sel_t128 az ocm amp
@@ -56,7 +59,7 @@ ctrimmed trimmed 0 2f
 + v(trim3) v(trim2) v(trim1) v(trim0) v(smp) v(vin) v(cm) v(xanalog.xcore.vaz)
 * the function bench's settings
 .options reltol=1e-3 method=gear klu
-.tran 0.1u {start + 6 * frame + 10u}
+.tran 0.1u {start + 8 * frame + 10u}
 
 .control
 set xtrtol=7

@@ -28,9 +28,14 @@ def signed(sign, code):
 
 
 def error_counts(sample_v, sign, code):
-    """Counts between a result and the ideal one, with a wrong sign counting across zero."""
+    """Counts between a result and the ideal one, with a wrong sign counting across zero.
+
+    A sample too small to decide by count 96 reads sign 0 and code 96 whatever its own sign, so there
+    only the code is compared.
+    """
     ideal = ideal_code(sample_v)
-    return abs(signed(sign, code) - signed(sample_v > 0, ideal))
+    positive = sample_v > 0 and ideal < SATURATION
+    return abs(signed(sign, code) - signed(positive, ideal))
 
 
 def conversions(table, vdd):
@@ -85,7 +90,8 @@ def main(arguments):
         worst = max(worst, error)
         print(f"sample{number}_mv = {sample * 1e3:.4g}")
         print(f"sample{number}_code = {signed(sign, code)}")
-        print(f"sample{number}_ideal = {signed(sample > 0, ideal_code(sample))}")
+        ideal = ideal_code(sample)
+        print(f"sample{number}_ideal = {signed(sample > 0 and ideal < SATURATION, ideal)}")
     trim = [waves.at(table["time"], table[f"v(trim{bit})"], results[0][3]) > vdd / 2 for bit in (3, 2, 1, 0)]
     print(f"trim_code = {int(''.join('1' if bit else '0' for bit in trim), 2)}")
     print(f"code_error = {worst}")

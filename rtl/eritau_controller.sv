@@ -25,8 +25,11 @@ module eritau_controller (
 );
 
   localparam logic [7:0] LAST_SLOT = 8'd159;
-  localparam logic [7:0] PARK_END = 8'd2;
-  localparam logic [7:0] ZERO_END = 8'd56;
+  // The park lets the return mirror's gate and cm recover from the end of the growth before az
+  // closes: after an undecided frame the output, left floating on a mirror still off balance,
+  // ramped by 250 mV in the half clock before az closed onto it.
+  localparam logic [7:0] PARK_END = 8'd16;
+  localparam logic [7:0] ZERO_END = 8'd60;
   localparam logic [7:0] AMP_SLOT = 8'd64;
   localparam logic [7:0] FIRST_STROBE = 8'd65;
   localparam logic [7:0] TAIL_COUNT = 8'd191;

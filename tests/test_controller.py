@@ -24,6 +24,9 @@ TAP16 = 0.0625
 TAP128 = 0.0078125
 TAU = 40000.0
 RELEASE = 10300
+# slots of the park after each frame and the slot that ends the auto-zero
+PARK = 16
+ZERO_END = 60
 
 FIELDS = [
     ("ladder_en", 1), ("rst", 1), ("smp", 1), ("sel_in", 1), ("sel_t16", 1), ("sel_t128", 1),
@@ -186,11 +189,11 @@ def frame_start(release, index):
 
 
 def expected_switches(kind, slot, last_amp):
-    if kind == "standby" or slot < 2:
+    if kind == "standby" or slot < PARK:
         return {"rst", "ocm"}
-    if kind == "autozero" or slot < 56:
+    if kind == "autozero" or slot < ZERO_END:
         return {"rst", "az"}
-    if slot == 56:
+    if slot == ZERO_END:
         return {"rst", "ocm"}
     if slot < 64:
         return {"smp", "ocm", SELECT[kind]}

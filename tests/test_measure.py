@@ -49,6 +49,15 @@ def test_error_counts_a_wrong_sign_across_zero():
     assert function_codes.error_counts(-80e-3, False, 4) == 0
 
 
+def test_an_undecided_sample_reads_sign_zero_and_96_whatever_its_sign():
+    assert function_codes.error_counts(0.12e-3, False, 96) == 0
+    assert function_codes.error_counts(-0.12e-3, False, 96) == 0
+    assert function_codes.error_counts(0.12e-3, False, 90) == 6
+    # a false crossing of the high comparator halfway through the growth
+    assert function_codes.error_counts(0.12e-3, True, 47) == 143
+    assert function_codes.error_counts(-0.12e-3, True, 96) == 192
+
+
 def test_conversions_decode_bits_and_samples(tmp_path):
     path = tmp_path / "wave.txt"
     converter_table(path, [(1e-3, 1, 74), (-1e-3, 0, 70), (80e-3, 1, 4), (-80e-3, 0, 3)])

@@ -31,14 +31,14 @@ Slot s starts on a rising edge at s T after the frame start and contains one fal
 
 | Slots | Closed | Conversion and search frames |
 |---|---|---|
-| 0 to 1 | ocm, rst | output parked |
-| 2 to 55 | rst, az | reset of C_A and auto-zero |
-| 56 | rst, ocm | auto-zero ends |
-| 57 to 63 | smp, ocm and one select | sel_in, or sel_t16 or sel_t128 in search frames |
+| 0 to 15 | ocm, rst | output parked while the OTA and cm recover from the growth |
+| 16 to 59 | rst, az | reset of C_A and auto-zero (az closes at 16.5 T) |
+| 60 | rst, ocm | auto-zero ends |
+| 61 to 63 | smp, ocm and one select | sel_in, or sel_t16 or sel_t128 in search frames (6.25 us) |
 | 64 to the decision | amp | amp closes at 64.5 T |
 | after the decision | rst, ocm | until the end of the frame |
 
-An auto-zero frame keeps ocm and rst for slots 0 and 1 and rst and az from slot 2 to the end of the frame. A standby frame keeps rst and ocm closed throughout.
+The park of 16 slots (PARK_END) is set by the recovery of the OTA after a frame that grew to its end undecided. The OTA then drives about 15 nA into C_A, the return mirror's gate is pulled off balance and recovers with about 5 us, and cm recovers from the charge that rst dumps into it. With a park of 2 slots the output floated on the unbalanced mirror for the half clock before az closed, and the next frame's offset moved by 559 uV after a frame of +0.15 mV (offset_after bench by hand, tt, 70 C). 6, 10 and 14 slots left 40.9, 11.0 and 3.3 uV at ss and 70 C (by hand); 16 slots keep the auto-zero phase as long as this allows. An auto-zero frame keeps ocm and rst for slots 0 to 15 and rst and az from slot 16 to the end of the frame. A standby frame keeps rst and ocm closed throughout.
 
 | Output | Changes on |
 |---|---|

@@ -30,7 +30,13 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **The offset bench measured a settled auto-zero, not the repeating state.** Its operating point was solved with rst and az closed, 15 us before az opened, so it never saw az close onto the output that S_ocm had parked on cm. That closure pulls vaz towards cm by C_out/(C_AZ + C_out) of vaz - cm, where vaz - cm is Gm/gm_aux times the raw offset, and the 135 us auto-zero phase keeps a share r of the error. Each offset sample now starts at clock 0 of a conversion frame from the settled auto-zero, runs the frame with the controller's edges, and runs it again with 8 mV pushed onto vaz during the park and again after az opens. The first run gives the frame's offset and the error e that it leaves on vaz, the second gives r and the input-referred offset of a vaz error, and the repeating state's offset adds e r/(1 - r) of that. The offset is d in va - cm = v_eq + d exp(t/tau), with tau from three points of the pushed run, since near zero offset the old two-point fit read tau as 22 to 355 us (ss_cold, code 11). With the first layout of the core the 30 samples read -131 to 327 uV (mean and 3 sigma 361 uV, r 0.20 to 0.34), against -20 to 117 uV from the settled auto-zero (signoff sim, tt, 70 C). The output net then carried 56 fF of wiring, and e was 1.3 to 1.4% of vaz - cm.
 
-**Six frames at zero input alternate instead of settling.** benches/offset_frames.sp runs the whole converter with the controller from reset at code 8, the input at cm and the comparators strobing, and turns two points of each frame's growth into its offset with tau from the offset bench. Run by hand on the offset bench's netlist of seed 1 (tt, 70 C, the drawn core with the short output net), where the bench gave -100 uV for the frame from a settled auto-zero and -131 uV for the repeating state, the six frames read -153, +279, -147, +260, -194 and +395 uV, and vaz when az opened alternated between 402.8 and 399.1 mV. With an offset this small no frame decides, so va still holds about 80 mV of growth when the next frame starts, and the reset dumps C_A's charge into cm just before az closes. A variant of the offset_after bench whose frame before grows +-0.15 mV to the frame's end showed it: cm was 5.6 mV high or 14.2 mV low when az closed, vaz moved by about 0.8 of that in the first 14 us of auto-zero, and the next frame's offset moved from 63 to -307 and +488 uV (by hand, same netlist). Keeping amp closed until rst and ocm had closed changed nothing, and C_AZ with its bottom plates on cm (netlist edited by hand) took only 7% off, so neither was kept. The offset bench starts from a settled cm and does not see this, and the case is listed.
+**Six frames at zero input alternate instead of settling.** benches/offset_frames.sp runs the whole converter with the controller from reset at code 8, the input at cm and the comparators strobing, and turns two points of each frame's growth into its offset with tau from the offset bench. Run by hand on the offset bench's netlist of seed 1 (tt, 70 C, the drawn core with the short output net), where the bench gave -100 uV for the frame from a settled auto-zero and -131 uV for the repeating state, the six frames read -153, +279, -147, +260, -194 and +395 uV, and vaz when az opened alternated between 402.8 and 399.1 mV. With an offset this small no frame decides, so va still holds about 80 mV of growth when the next frame starts, and the reset dumps C_A's charge into cm just before az closes. A variant of the offset_after bench whose frame before grows +-0.15 mV to the frame's end showed it: cm was 5.6 mV high or 14.2 mV low when az closed, vaz moved by about 0.8 of that in the first 14 us of auto-zero, and the next frame's offset moved from 63 to -307 and +488 uV (by hand, same netlist). Keeping amp closed until rst and ocm had closed changed nothing, and C_AZ with its bottom plates on cm (netlist edited by hand) took only 7% off, so neither was kept. The offset bench starts from a settled cm and does not see this. The park below mends it.
+
+**An undecided frame moved the next frame's offset by 559 uV.** The offset_after deck was run with a frame before of +0.15 mV that grew to its end undecided, and the OTA's inner nodes saved (by hand, extracted core, code 8, no mismatch). At the end of such a growth the OTA drives about 15 nA into C_A, so the return mirror's gate pg is pulled off balance and recovers with about 5 us. With a park of 2 slots, ocm opened while pg was still 28 mV from its settled value (ss_cold, 0 C), the output floated on the unbalanced mirror for the half clock before az closed, and vaz then rose by 4.4 mV during the auto-zero phase and kept 1.3 mV of it when az opened. cm, into which rst dumps C_A, was also 5 mV high when az closed, and came back within 0.1 mV of its settled value 40 us after rst closed. The next frame's offset moved by 559 uV at tt and 70 C. The controller now parks the output on cm for 16 slots (40 us) before az closes, and the auto-zero phase is 108.75 us. A park of 6, 10, 14 and 22 slots left 40.9, 11.0, 3.3 and 0.3 uV at ss and 70 C (by hand), and 16 slots leave 1.65, 1.83 and 1.85 uV at tt, ss_cold and ff_hot at 70 C and 1.30 uV at ss_cold and 0 C (signoff sim, row offset_after_undecided). With 16 slots vaz moves by 0.3 mV during the phase. The six frames at zero input of benches/offset_frames.sp (seed 1, tt, 70 C, by hand) now read -270, -257, -258, -258, -255 and -255 uV, where they alternated between -194 and +395 uV, and the offset bench gives -240 uV for the repeating state of that seed. The shorter auto-zero phase keeps a larger share of each closure error (r of 0.31 at seed 1 against 0.2 to 0.3 before), which the offset row pays for. The sample phase is 6.25 us, which settles 5 pF through the select and sample switches and the front end's 10 kOhm many times over.
+
+**The converter benches' front end returned its current through cm.** The front-end source was a voltage source from cm to the front end's resistor, so the charge of the select and sample switches flowed back through cm. With the sample phase cut to 6.25 us, cm still carried 50 to 70 uV of that kick when smp opened, the offset_after bench read a shift of 15.5 uV after a +-80 mV frame, and its offset read 94 uV (by hand, tt, 70 C). A front end's output stage draws its current from its own supply and only its reference follows cm, so every converter bench now drives the sample from a ground-referred copy of cm, as the offset bench already did. The same run then read 2.55 uV and 46 uV.
+
+**A clock without breakpoints stepped over the strobes.** A whole-converter frame spends most of its time points at the clock's edges: the pulse source sets four breakpoints a period, and after each the step starts small again. Two frames with the clock's pulse replaced by a squared sine (tanh of a sine, 5.5 ns edges, no breakpoints) took 59 s of CPU and 4,068 points against 142 s and 17,350 (by hand, tt, step limit 0.25 us). The function bench with it read every conversion as code 0: the simulator took the clock's edges 0.1 to 0.3 us late at trtol 7, and the one-shot fired once in a frame. The benches keep the pulse clock.
 
 **The offset_after bench passed with the amplifier switch held open.** With amp never closing, its shift read 3.57 uV, inside the row, because a sample that does not grow still gives two equal points (by hand, tt, 70 C). Both offset benches now void their run through an undefined vector when the sample does not regenerate (growth of less than tenfold over 130 us in offset_after, a ratio of successive growth steps under 1.5 in the offset bench's pushed run), and with amp held open both then ended in an ngspice error.
 
