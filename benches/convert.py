@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import conformity, function_codes, waves  # noqa: E402
+from measure import conformity, slope_count, waves  # noqa: E402
 
 # Gm is linear in the code, so 1/tau is interpolated between these; they span the search's codes, and
 # the chosen code gets its own run when it is not among them. Bits 0 and 1 are not seen alone, to save
@@ -20,12 +20,21 @@ from measure import conformity, function_codes, waves  # noqa: E402
 CHARACTERISED = (1, 4, 8, 12, 15)
 # longest run, for code 1 at the slow corner; each run stops at its own crossing of 1.1 tap16
 TAU_STOP = "800u"
-AMP_CLOSES = 23.75e-6
 APPLIED = (2e-3, -5e-3, 20e-3, -50e-3, -2e-3, 5e-3, -20e-3, 50e-3)
-# reset is released at 10 us, and frame 0 starts at the third rising clock edge after it
-FRAME_ZERO = 16.25e-6
 # the step limit of the function bench: with 0.25 us the comparators gave false pulses at ff_hot
-FRAMES_STEP = "0.1u"
+STEP = "0.1u"
+
+# frame times in the decks, which start at slot 59
+PERIOD = slope_count.CLOCK_PERIOD
+FIRST_SLOT = 59
+SAMPLE_ENDS = (64 - FIRST_SLOT) * PERIOD
+AMP_CLOSES = (64.5 - FIRST_SLOT) * PERIOD
+FIRST_STROBE = (65 - FIRST_SLOT) * PERIOD
+# the last strobe is at slot 160, read at the falling edge in that slot
+CODES_STOP = (161 - FIRST_SLOT) * PERIOD
+# The decision stops are armed a quarter clock after the first strobe, once its outputs have moved, so
+# that an output left high by the operating point can't stop a run before any strobe has been read.
+ARMED = FIRST_STROBE + PERIOD / 4
 FAILURE = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|error:|simulation\(s\) aborted|timestep too small|"
                      r"unable to open|no such command|undefined parameter|too (few|many) parameters|"
                      r"is not a valid .* line", re.I | re.M)
@@ -68,8 +77,8 @@ def characterise(folder, common, codes, vref, name="convert_tau"):
     low, high = vref / 128, vref / 16
     runs = []
     for code in codes:
-        runs += [f"alterparam code = {code}", "reset", "delete all",
-                 f"stop when v(xanalog.va) > {vref / 2 + 1.1 * high:.6g}", f"tran {FRAMES_STEP} {TAU_STOP}",
+        runs += [f"alterparam code = {code}", "reset", "delete all", "save v(xanalog.va) v(cm)",
+                 f"stop when v(xanalog.va) > {vref / 2 + 1.1 * high:.6g}", f"tran {STEP} {TAU_STOP}",
                  f"wrdata convert_tau_code{code}.txt v(xanalog.va) v(cm)"]
     deck = fill("convert_tau.sp", common | {"runs": "\n".join(runs)})
     seconds = ngspice(folder, name, deck)
@@ -82,40 +91,40 @@ def characterise(folder, common, codes, vref, name="convert_tau"):
     return taus, seconds
 
 
-def signal_steps(frame):
-    """PWL points of the front-end sample: each value from 50 us into the frame that converts it."""
-    points = [(0.0, APPLIED[0])]
-    first = FRAME_ZERO + frame
-    for index, (before, after) in enumerate(zip(APPLIED, APPLIED[1:]), 1):
-        change = first + index * frame + 50e-6
-        points += [(change, before), (change + 1e-6, after)]
-    return " ".join(f"{time * 1e6:.4f}u {volts * 1e3:g}m" for time, volts in points)
+def conversion_runs(vdd):
+    """ngspice lines that convert each applied sample from its own auto-zero operating point.
+
+    Each run stops one clock after the first comparator output rises, or at the end of the frame,
+    and ngspice's stop takes one node against a level, so each comparator has its own.
+    """
+    runs = []
+    for index, volts in enumerate(APPLIED):
+        runs += [f"alterparam sample = {volts:.6g}", "reset", "delete all",
+                 "save v(cmp_hi) v(cmp_lo) v(vin) v(cm)",
+                 f"stop when time > {ARMED:.6g} when v(cmp_hi) > {vdd / 2:.6g}",
+                 f"stop when time > {ARMED:.6g} when v(cmp_lo) > {vdd / 2:.6g}",
+                 f"tran {STEP} {CODES_STOP:.6g}",
+                 "let last = time[length(time) - 1]",
+                 f"if last < {CODES_STOP * (1 - 1e-6):.9g}",
+                 "  delete all",
+                 f"  let until = last + {PERIOD:.6g}",
+                 "  stop when time > $&until",
+                 "  resume",
+                 "end",
+                 f"wrdata convert_code{index}.txt v(cmp_hi) v(cmp_lo) v(vin) v(cm)"]
+    return runs
 
 
-def controller_include(folder):
-    """controller.inc with its $ROOT path made local, since ngspice lowers the case of sim_args."""
-    model = ROOT / "build" / "rtl" / "eritau_controller.vvp"
-    if not model.exists():
-        raise ValueError(f"{model} is missing; make rtl builds it")
-    link = folder / "controller.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(model)
-    text = (ROOT / "benches" / "controller.inc").read_text()
-    if "$ROOT/build/rtl/eritau_controller.vvp" not in text:
-        raise ValueError("benches/controller.inc no longer names $ROOT/build/rtl/eritau_controller.vvp")
-    (folder / "controller.inc").write_text(text.replace("$ROOT/build/rtl/eritau_controller.vvp", "./controller.vvp"))
-    return folder / "controller.inc"
-
-
-def convert(folder, common, code, vdd, fclk):
-    frame = 160 / fclk
-    # frame 0 only auto-zeroes, and a frame's result is valid in slot 1 of the next frame
-    stop = FRAME_ZERO + (len(APPLIED) + 1) * frame + 12.5e-6
-    deck = fill("convert_frames.sp", common | {
-        "controller": controller_include(folder), "code": code, "signal": signal_steps(frame),
-        "step": FRAMES_STEP, "stop": f"{stop * 1e6:.2f}u"})
-    seconds = ngspice(folder, "convert_frames", deck)
-    found = function_codes.conversions(waves.read_table(folder / "convert_wave.txt"), vdd)
+def convert(folder, common, code, vdd):
+    deck = fill("convert_codes.sp", common | {"code": code, "runs": "\n".join(conversion_runs(vdd))})
+    seconds = ngspice(folder, "convert_codes", deck)
+    found = []
+    for index in range(len(APPLIED)):
+        table = waves.read_table(folder / f"convert_code{index}.txt")
+        time = table["time"]
+        sample = waves.at(time, table["v(vin)"] - table["v(cm)"], SAMPLE_ENDS - 0.1e-6)
+        sign, result = slope_count.count(time, table["v(cmp_hi)"], table["v(cmp_lo)"], FIRST_STROBE, vdd, PERIOD)
+        found.append((float(sample), sign, result))
     return conformity.match_conversions(found, APPLIED), seconds
 
 
@@ -127,7 +136,8 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     vref = float(os.environ["SIGNOFF_VREF"])
-    fclk = float(os.environ["SIGNOFF_FCLK"])
+    if not math.isclose(float(os.environ["SIGNOFF_FCLK"]) * PERIOD, 1):
+        raise ValueError(f"the decks' frame times assume a clock of {1 / PERIOD:g} Hz")
     common = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"], "root": ROOT}
 
     # characterisation of the core
@@ -148,11 +158,10 @@ def main():
     figure("cpu_tau_s", tau_seconds)
 
     # conversions at that code
-    results, frame_seconds = convert(folder, common, code, vdd, fclk)
+    results, code_seconds = convert(folder, common, code, vdd)
     for volts, sign, result in results:
         figure(f"code_{'pos' if volts > 0 else 'neg'}_{abs(volts) * 1e3:g}mv", result)
-    figure("cpu_frames_s", frame_seconds)
-    figure("cpu_frame_s", frame_seconds / (len(APPLIED) + 1))
+    figure("cpu_codes_s", code_seconds)
     worst_db, _, per_sign, slopes = conformity.worst(results)
     for positive, slope in slopes.items():
         side = "pos" if positive else "neg"

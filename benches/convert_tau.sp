@@ -13,7 +13,8 @@ vref vref_src 0 {vref}
 rref vref_src vref 1k
 
 * 400 kHz clock with 5 ns edges through the pad's resistance, rising at each slot start
-vclk clk_src 0 pulse(0 {vdd} 0 5n 5n {0.5/fclk-5n} {1/fclk})
+.param t = {1 / fclk}
+vclk clk_src 0 pulse(0 {vdd} 0 5n 5n {0.5 * t - 5n} {t})
 rclk clk_src clk 1k
 
 * front end: the sample rides on the converter's own cm, through 10 kOhm
@@ -27,20 +28,23 @@ vt2 trim2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
 vt1 trim1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 vt0 trim0 0 {vdd * (code - 2 * floor(code / 2))}
 
-* the controller's levels from slot 55 on (time 0), with its edges: the operating point is the
-* auto-zero with rst and az closed; az opens at slot 56, ocm closes half a slot later, rst opens at
-* slot 57 and the input is sampled until slot 64, amp closes at 64.5 and the comparators strobe on
-* both clock edges from then on, as in a search frame
+* the controller's levels from the start of slot 59, with the clock's edges. The operating point is
+* the auto-zero with rst and az closed, and the comparators strobe on both clock edges from amp
+* closing on, as in a search frame
+.param first_slot = 59
 vladder ladder_en 0 {vdd}
-vaz az 0 pwl(0 {vdd} 2.5u {vdd} 2.505u 0)
-vocm ocm 0 pwl(0 0 3.75u 0 3.755u {vdd} 22.5u {vdd} 22.505u 0)
-vrst rst 0 pwl(0 {vdd} 5u {vdd} 5.005u 0)
-vsmp smp 0 pwl(0 0 6.25u 0 6.255u {vdd} 22.5u {vdd} 22.505u 0)
-vselin sel_in 0 pwl(0 0 6.25u 0 6.255u {vdd} 22.5u {vdd} 22.505u 0)
+vaz az 0 pwl(0 {vdd} {(60 - first_slot) * t} {vdd} {(60 - first_slot) * t + 5n} 0)
+vocm ocm 0 pwl(0 0 {(60.5 - first_slot) * t} 0 {(60.5 - first_slot) * t + 5n} {vdd}
++ {(64 - first_slot) * t} {vdd} {(64 - first_slot) * t + 5n} 0)
+vrst rst 0 pwl(0 {vdd} {(61 - first_slot) * t} {vdd} {(61 - first_slot) * t + 5n} 0)
+vsmp smp 0 pwl(0 0 {(61.5 - first_slot) * t} 0 {(61.5 - first_slot) * t + 5n} {vdd}
++ {(64 - first_slot) * t} {vdd} {(64 - first_slot) * t + 5n} 0)
+vselin sel_in 0 pwl(0 0 {(61.5 - first_slot) * t} 0 {(61.5 - first_slot) * t + 5n} {vdd}
++ {(64 - first_slot) * t} {vdd} {(64 - first_slot) * t + 5n} 0)
 vselt16 sel_t16 0 0
 vselt128 sel_t128 0 0
-vamp amp 0 pwl(0 0 23.75u 0 23.755u {vdd})
-vstroben strobe_en 0 pwl(0 0 23.75u 0 23.755u {vdd})
+vamp amp 0 pwl(0 0 {(64.5 - first_slot) * t} 0 {(64.5 - first_slot) * t + 5n} {vdd})
+vstroben strobe_en 0 pwl(0 0 {(64.5 - first_slot) * t} 0 {(64.5 - first_slot) * t + 5n} {vdd})
 vstrobeboth strobe_both 0 {vdd}
 
 xanalog vdd 0 vref vin cm clk ladder_en rst smp sel_in sel_t16 sel_t128 az ocm amp
@@ -54,7 +58,6 @@ clo cmp_lo 0 2f
 .options reltol=1e-3 method=gear klu
 
 .control
-save v(xanalog.va) v(cm)
 set wr_singlescale
 set wr_vecnames
 @runs@

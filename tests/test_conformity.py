@@ -167,6 +167,15 @@ def test_saturated_codes_and_short_sets_fail():
         conformity.conformity(results([61, 45, math.nan, 13], log_codes(37, -16, OFFSETS)))
 
 
+def test_a_converter_that_never_decides_fails():
+    # no decision reads sign 0 and code 96 whatever the sample
+    found = [(volts, False, 96) for volts, _, _ in results(log_codes(37, -16, OFFSETS), log_codes(37, -16, OFFSETS))]
+    with pytest.raises(ValueError):
+        conformity.conformity(found)
+    with pytest.raises(ValueError, match="outside the log range"):
+        conformity.conformity([(volts, volts > 0, 96) for volts, _, _ in found])
+
+
 def test_match_conversions_pairs_in_order_and_catches_a_slip():
     applied = (2e-3, -5e-3)
     found = [(2.01e-3, True, 63, 1.0), (-4.98e-3, False, 48, 2.0)]
@@ -177,16 +186,18 @@ def test_match_conversions_pairs_in_order_and_catches_a_slip():
         conformity.match_conversions(found[:1], applied)
 
 
-def test_each_sample_is_steady_through_its_sample_phase():
+def test_each_conversion_stops_on_either_comparator_after_the_first_strobe():
     bench = load_bench()
-    frame, period = 400e-6, 2.5e-6
-    points = bench.signal_steps(frame).split()
-    times = [float(word[:-1]) * 1e-6 for word in points[::2]]
-    volts = [float(word[:-1]) * 1e-3 for word in points[1::2]]
-    for index, applied in enumerate(bench.APPLIED):
-        start = bench.FRAME_ZERO + (index + 1) * frame
-        sampled = np.interp([start + 57 * period, start + 64 * period], times, volts)
-        assert sampled == pytest.approx([applied, applied], abs=1e-12)
+    runs = bench.conversion_runs(1.8)
+    samples = [float(line.split("=")[1]) for line in runs if line.startswith("alterparam sample")]
+    assert samples == pytest.approx(list(bench.APPLIED))
+    for comparator in ("cmp_hi", "cmp_lo"):
+        stops = [line for line in runs if line.startswith("stop when") and comparator in line]
+        assert len(stops) == len(bench.APPLIED)
+        armed = float(stops[0].split()[4])
+        assert bench.FIRST_STROBE < armed < bench.FIRST_STROBE + bench.PERIOD / 2
+    assert bench.FIRST_STROBE == pytest.approx(6 * bench.PERIOD)
+    assert bench.CODES_STOP > bench.FIRST_STROBE + (95 + 0.5) * bench.PERIOD
 
 
 def test_the_command_fails_without_its_inputs(tmp_path):

@@ -89,4 +89,4 @@ Rows that are not met, and the parts of the specification that are not built yet
 
 ## Run time
 
-The clean-clone CI run of 006efa6 took 27 minutes 20 seconds on this machine with eight cores, inside the 30 minutes, but 175.5 minutes of CPU (10,444 s user and 86 s system), over the 150 minutes aimed at, and that is listed in signoff/pending. The clean-clone run of 4b07cb5, which changed only two benches' guards and comments, gave the same verdict and figures but took 38 minutes 4 seconds and 238 minutes of CPU, with no other work of this project running on the machine, so the run time of the same work varies by about a third here. By the run folders, function took 57 minutes, convert 50, offset 14, comparator 14, decision 13, ota 8, standby 7, power 4 and every other bench 3 or less. A converter frame costs about 80 s of CPU, most of it in the time points at the clock edges and at the 0.1 us step limit. The converter decks use gear integration, reltol of 1e-3, KLU, a step limit of 0.1 us and xtrtol of 7 (ngspice otherwise drops trtol to 1 when XSPICE devices are present, which nearly doubles the time points).
+The clean-clone CI run of 006efa6 took 27 minutes 20 seconds on this machine with eight cores, inside the 30 minutes, but 175.5 minutes of CPU (10,444 s user and 86 s system), over the 150 minutes aimed at, and that is listed in signoff/pending. The clean-clone run of 4b07cb5, which changed only two benches' guards and comments, gave the same verdict and figures but took 38 minutes 4 seconds and 238 minutes of CPU, with no other work of this project running on the machine, so the run time of the same work varies by about a third here. By the run folders, function took 57 minutes, convert 50, offset 14, comparator 14, decision 13, ota 8, standby 7, power 4 and every other bench 3 or less. A converter frame costs about 80 s of CPU, most of it in the time points at the clock edges and at the 0.1 us step limit. The converter decks use gear integration, reltol of 1e-3, KLU and a step limit of 0.1 us, and those with the controller in d_cosim set xtrtol to 7 (ngspice otherwise drops trtol to 1 when XSPICE devices are present, which nearly doubles the time points). The convert bench runs without the controller. Each of its eight conversions is a transient of its own, which starts from a solved auto-zero at the chosen code, follows the controller's phases from slot 59 and stops one clock after the first comparator decision.
