@@ -15,9 +15,10 @@ sys.path.insert(0, str(ROOT))
 from measure import conformity, slope_count, waves  # noqa: E402
 
 # Gm is linear in the code, so 1/tau is interpolated between these; they span the search's codes, and
-# the chosen code gets its own run when it is not among them. Bits 0 and 1 are not seen alone, to save
-# CPU time
-CHARACTERISED = (1, 4, 8, 12, 15)
+# the chosen code gets its own run when it is not among them. Codes 4 and 12 are left out to save CPU
+# time. Without them the choice was the same at tt, ss_cold and ff_hot, and the predicted d of the
+# chosen code and its neighbours moved by 0.76 half counts at most (convert bench, signoff sim)
+CHARACTERISED = (1, 8, 15)
 # longest run, for code 1 at the slow corner; each run stops at its own crossing of 1.1 tap16
 TAU_STOP = "800u"
 APPLIED = (2e-3, -5e-3, 20e-3, -50e-3, -2e-3, 5e-3, -20e-3, 50e-3)
