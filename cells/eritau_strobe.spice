@@ -12,12 +12,12 @@ xpulse pulse_rise pulse_fall vss vss vdd vdd pulse sky130_fd_sc_hd__or2_1
 
 * the width is a rising ramp followed by a falling one, each sensed by the same starved inverter,
 * so a shift of the inverters' threshold lengthens one ramp and shortens the other
-* gate oxide times the ramps rather than MIM, because MIM goes low and high with res_high_po,
-* and with a MIM ramp the width spread 1.9 times from ss_rc_low to ff_rc_high (by hand)
+* gate oxide times the ramps rather than MIM, because MIM goes low and high with res_high_po
+* a MIM ramp took 22.6 to 43.7 ns to reach half of vdd from ss_rc_low to ff_rc_high, this one 21.9 to 34.3 ns (by hand)
 
 * rising ramp
-xrise_res pulse ramp_rise vss sky130_fd_pr__res_high_po w=0.35 l=800 $ about 0.8 MOhm, least switched charge with the gate below
-xrise_cap vdd ramp_rise vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ inverted from 0 V to past the trip, long so that its gate length hardly moves with the corner
+xrise_res pulse ramp_rise vss sky130_fd_pr__res_high_po w=0.35 l=800 $ about 0.8 MOhm, half of vdd 28 ns into the ramp at tt with the gate below (by hand)
+xrise_cap vdd ramp_rise vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ inverted over most of the ramp, long so that its gate length hardly moves with the corner
 * tristate pull-down with its input tied high clears the ramp at once when the pulse ends
 xclear vdd pulse vss vss vdd vdd ramp_rise sky130_fd_sc_hd__einvn_0
 
@@ -30,7 +30,7 @@ xfall_drive rise_tripped vss vss vdd vdd fall_drive sky130_fd_sc_hd__inv_1
 
 * falling ramp, held at vdd until the rising ramp trips
 xfall_res fall_drive ramp_fall vss sky130_fd_pr__res_high_po w=0.35 l=800 $ same as xrise_res
-xfall_cap vss ramp_fall vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ inverted from vdd to past the trip, same area as xrise_cap
+xfall_cap vss ramp_fall vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ inverted over most of the ramp, same area as xrise_cap
 * tristate pull-up with its input tied low sets the ramp back to vdd at once when the pulse ends
 xpreset vss pulse vss vss vdd vdd ramp_fall sky130_fd_sc_hd__einvn_0
 

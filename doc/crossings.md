@@ -84,16 +84,18 @@ Two runs at ss_1v62_0c by hand, `signoff sim sweeps/crossings.toml comparator --
 
 ### Strobe one-shot
 
+The strobe rows are from the one-shot of commit a5014e1, which times its pulse with a rising and a falling ramp on gate oxide. Only the strobe bench was rerun for them, as `signoff sim -j 1 --samples 0 sweeps/crossings.toml strobe --corner CROSSING`, and the other blocks' rows are still those of commit 6853028.
+
 | Figure | Row | Limit | ss_1v62_0c | ff_1v62_70c | ss_1v62_70c | ff_1v98_0c | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|
-| strobe_width_ns | strobe_width | 50 to 100 ns | 61.91 | 85.39 | 69.9 | 77.24 | **47.6** missed | **105.8** missed |
+| strobe_width_ns | strobe_width | 50 to 100 ns | 72.89 | 68.22 | 71.08 | 65.8 | 57.19 | 79.58 |
 | strobe_extra | strobe_misplaced | at most 0 pulses | 0 | 0 | 0 | 0 | 0 | 0 |
-| strobe_width_fall_ns |  |  | 61.93 | 84.96 | 69.93 | 77.73 | 47.21 | 105.1 |
+| strobe_width_fall_ns |  |  | 72.9 | 67.23 | 71.16 | 66.75 | 57.21 | 79.59 |
 | strobe_pulses |  |  | 12 | 12 | 12 | 12 | 12 | 12 |
 | strobe_missing |  |  | 0 | 0 | 0 | 0 | 0 | 0 |
-| strobe_current_na |  |  | 68.61 | 85.29 | 74.23 | 100.1 | 74.92 | 110.4 |
-| strobe_current_both_na |  |  | 131.9 | 160.2 | 141.8 | 192.8 | 143.2 | 204.7 |
-| strobe_idle_na |  |  | 5.236 | 6.69 | 5.686 | 7.378 | 5.434 | 9.078 |
+| strobe_current_na |  |  | 107.6 | 115.6 | 110.2 | 136.5 | 115.7 | 135.3 |
+| strobe_current_both_na |  |  | 210.8 | 212.9 | 214.0 | 274.7 | 226.9 | 263.1 |
+| strobe_idle_na |  |  | 5.247 | 6.744 | 5.704 | 6.826 | 5.449 | 9.097 |
 
 ### Bias
 
@@ -145,14 +147,14 @@ Two runs at ss_1v62_0c by hand, `signoff sim sweeps/crossings.toml comparator --
 |---|---|---|---|---|
 | ota_gain | all six | 75.62 to 78.94 dB | at least 80 dB | listed for the locked corners |
 | gm_flatness | ss_1v62_0c | 6.12 % | at most 5 % | listed for ss_cold |
-| strobe_width | ss_rc_low | 47.6 ns | 50 to 100 ns | listed (crossings) |
-| strobe_width | ff_rc_high | 105.8 ns | 50 to 100 ns | listed (crossings) |
+| strobe_width | ss_rc_low | 47.6 ns | 50 to 100 ns | mended: 57.19 ns |
+| strobe_width | ff_rc_high | 105.8 ns | 50 to 100 ns | mended: 79.58 ns |
 | ladder_current | ss_rc_low | 1.208 uA | at most 1.2 uA | mended: 1.182 uA |
 | az_residual | ff_rc_high | 1.75 % | at most 1 % | listed for ss_cold, and this case under crossings |
 
 Gm flatness at ss_1v62_0c is the headroom case of ss_cold, where the shared tail has little room left at the top of the window. At 70 C and the same supply it reads 4.84 %.
 
-The one-shot's ramp is an RC of res_high_po and MIM, and its sense inverter's threshold is set to offset the RC's spread when process and passives move together, as at ss_cold and ff_hot. At ss_rc_low and ff_rc_high they move apart and the two spreads add.
+The first one-shot's ramp was an RC of res_high_po and MIM, and its sense inverter's threshold was set to offset the RC's spread when process and passives move together, as at ss_cold and ff_hot. At ss_rc_low and ff_rc_high they move apart and the two spreads added. The one-shot now runs a rising ramp and then a falling one, each sensed by the same kind of starved inverter, so a shift of the threshold lengthens one ramp and shortens the other. Its ramps are timed by gate oxide, because MIM goes low and high with res_high_po. A MIM ramp took 22.6 to 43.7 ns to reach half of vdd from ss_rc_low to ff_rc_high, and the gate-oxide ramp takes 21.9 to 34.3 ns (by hand). The width now reads 57.19 to 79.58 ns at the crossings and 67.67, 85.67 and 57.54 ns at tt, ss_cold and ff_hot (strobe bench, signoff sim). The second ramp and its sensor raise the current while strobing, to 123.3 nA at tt against 88.0 nA with the single ramp (strobe bench, signoff sim).
 
 The ladder drew 0.7 % more than its limit at ss_rc_low, with res_high_po at its low corner. Its units are now 31.2 um long instead of 30.5 um, and `signoff sim sweeps/crossings.toml ladder --corner ss_rc_low,tt,ss_cold,ff_hot --samples 0` then read 1.182 uA at ss_rc_low and 0.976, 0.897 and 1.080 uA at tt, ss_cold and ff_hot, with the tap ratio at 8.000. The other crossings of the ladder were not rerun.
 
