@@ -16,9 +16,10 @@ rref vref_src vref 1k
 vclk clk_src 0 pulse(0 {vdd} 0 5n 5n {0.5 * t - 5n} {t})
 rclk clk_src clk 1k
 
-* front end: the sample rides on the converter's own cm, through 10 kOhm
-efront front cm sample_level 0 1
-vsample sample_level 0 {sample}
+* front end: the sample rides on a ground-referred copy of the converter's cm, through 10 kOhm, so
+* the sample's charge does not return through cm
+ecopy copy 0 cm 0 1
+vsample front copy {sample}
 rfront front vin 10k
 
 * trim bits of the chosen code
