@@ -84,18 +84,18 @@ Two runs at ss_1v62_0c by hand, `signoff sim sweeps/crossings.toml comparator --
 
 ### Strobe one-shot
 
-The strobe rows are from the one-shot of commit a5014e1, which times its pulse with a rising and a falling ramp on gate oxide. Only the strobe bench was rerun for them, as `signoff sim -j 1 --samples 0 sweeps/crossings.toml strobe --corner CROSSING`, and the other blocks' rows are still those of commit 6853028.
+The strobe rows are from the one-shot of commit 9a4e878, which times its pulse with a rising and a falling ramp on gate oxide and takes its requests from two kit flops. Only the strobe bench was rerun for them, as `signoff sim -j 1 --samples 0 sweeps/crossings.toml strobe --corner CROSSING`, and the other blocks' rows are still those of commit 6853028.
 
 | Figure | Row | Limit | ss_1v62_0c | ff_1v62_70c | ss_1v62_70c | ff_1v98_0c | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|
-| strobe_width_ns | strobe_width | 50 to 100 ns | 72.89 | 68.22 | 71.08 | 65.8 | 57.19 | 79.58 |
+| strobe_width_ns | strobe_width | 50 to 100 ns | 72.78 | 68.17 | 71.08 | 66.76 | 57.16 | 79.56 |
 | strobe_extra | strobe_misplaced | at most 0 pulses | 0 | 0 | 0 | 0 | 0 | 0 |
-| strobe_width_fall_ns |  |  | 72.9 | 67.23 | 71.16 | 66.75 | 57.21 | 79.59 |
+| strobe_width_fall_ns |  |  | 72.79 | 68.23 | 71.02 | 66.8 | 57.15 | 79.57 |
 | strobe_pulses |  |  | 12 | 12 | 12 | 12 | 12 | 12 |
 | strobe_missing |  |  | 0 | 0 | 0 | 0 | 0 | 0 |
-| strobe_current_na |  |  | 107.6 | 115.6 | 110.2 | 136.5 | 115.7 | 135.3 |
-| strobe_current_both_na |  |  | 210.8 | 212.9 | 214.0 | 274.7 | 226.9 | 263.1 |
-| strobe_idle_na |  |  | 5.247 | 6.744 | 5.704 | 6.826 | 5.449 | 9.097 |
+| strobe_current_na |  |  | 103.9 | 111.3 | 106.0 | 143.6 | 112.8 | 131.5 |
+| strobe_current_both_na |  |  | 200.7 | 212.6 | 204.4 | 284.4 | 215.8 | 254.5 |
+| strobe_idle_na |  |  | 6.979 | 8.366 | 7.181 | 9.278 | 7.724 | 9.326 |
 
 ### Bias
 
@@ -147,14 +147,14 @@ The strobe rows are from the one-shot of commit a5014e1, which times its pulse w
 |---|---|---|---|---|
 | ota_gain | all six | 75.62 to 78.94 dB | at least 80 dB | listed for the locked corners |
 | gm_flatness | ss_1v62_0c | 6.12 % | at most 5 % | listed for ss_cold |
-| strobe_width | ss_rc_low | 47.6 ns | 50 to 100 ns | mended: 57.19 ns |
-| strobe_width | ff_rc_high | 105.8 ns | 50 to 100 ns | mended: 79.58 ns |
+| strobe_width | ss_rc_low | 47.6 ns | 50 to 100 ns | mended: 57.16 ns |
+| strobe_width | ff_rc_high | 105.8 ns | 50 to 100 ns | mended: 79.56 ns |
 | ladder_current | ss_rc_low | 1.208 uA | at most 1.2 uA | mended: 1.182 uA |
 | az_residual | ff_rc_high | 1.75 % | at most 1 % | listed for ss_cold, and this case under crossings |
 
 Gm flatness at ss_1v62_0c is the headroom case of ss_cold, where the shared tail has little room left at the top of the window. At 70 C and the same supply it reads 4.84 %.
 
-The first one-shot's ramp was an RC of res_high_po and MIM, and its sense inverter's threshold was set to offset the RC's spread when process and passives move together, as at ss_cold and ff_hot. At ss_rc_low and ff_rc_high they move apart and the two spreads added. The one-shot now runs a rising ramp and then a falling one, each sensed by the same kind of starved inverter, so a shift of the threshold lengthens one ramp and shortens the other. Its ramps are timed by gate oxide, because MIM goes low and high with res_high_po. A MIM ramp took 22.6 to 43.7 ns to reach half of vdd from ss_rc_low to ff_rc_high, and the gate-oxide ramp takes 21.9 to 34.3 ns (by hand). The width now reads 57.19 to 79.58 ns at the crossings and 67.67, 85.67 and 57.54 ns at tt, ss_cold and ff_hot (strobe bench, signoff sim). The second ramp and its sensor raise the current while strobing, to 123.3 nA at tt against 88.0 nA with the single ramp (strobe bench, signoff sim).
+The first one-shot's ramp was an RC of res_high_po and MIM, and its sense inverter's threshold was set to offset the RC's spread when process and passives move together, as at ss_cold and ff_hot. At ss_rc_low and ff_rc_high they move apart and the two spreads added. The one-shot now runs a rising ramp and then a falling one, each sensed by the same kind of starved inverter, so a shift of the threshold lengthens one ramp and shortens the other. Its ramps are timed by gate oxide, because MIM goes low and high with res_high_po. A MIM ramp took 22.6 to 43.7 ns to reach half of vdd from ss_rc_low to ff_rc_high, and the gate-oxide ramp takes 21.9 to 34.3 ns (by hand). The width now reads 57.16 to 79.56 ns at the crossings and 68.37, 85.62 and 57.54 ns at tt, ss_cold and ff_hot (strobe bench, signoff sim). The second ramp and its sensor raise the current while strobing, to 120.7 nA at tt against 88.0 nA with the single ramp (strobe bench, signoff sim).
 
 The ladder drew 0.7 % more than its limit at ss_rc_low, with res_high_po at its low corner. Its units are now 31.2 um long instead of 30.5 um, and `signoff sim sweeps/crossings.toml ladder --corner ss_rc_low,tt,ss_cold,ff_hot --samples 0` then read 1.182 uA at ss_rc_low and 0.976, 0.897 and 1.080 uA at tt, ss_cold and ff_hot, with the tap ratio at 8.000. The other crossings of the ladder were not rerun.
 

@@ -79,7 +79,7 @@ The fix is in the circuit. Each decide node, each side of the SR latch and each 
 
 **The strobe width depended on the time step.** The ramp trip fell inside a 20 ns step (59 against 73 ns). The strobe bench limits the step to 1 ns.
 
-**The strobe width left 50 to 100 ns where the passives go against the transistors.** make crossings read 47.6 ns at ss with res and cap low and 105.8 ns at ff with res and cap high. The sense inverter's threshold had been set to cancel the RC spread when process and passives move together, so the two spreads added when they moved apart, and the MIM ramp's time to half of vdd spread from 22.6 to 43.7 ns between those two crossings (by hand). The width is now a rising ramp followed by a falling ramp, each sensed by the same kind of starved inverter, so a threshold shift lengthens one and shortens the other, and both ramps are timed by gate oxide, which does not follow the MIM corner. The width reads 57.2 to 85.7 ns over the three corners and the six crossings (strobe bench, signoff sim), and the one-shot draws 123 nA while strobing at tt against 88 nA before.
+**The strobe width left 50 to 100 ns where the passives go against the transistors.** make crossings read 47.6 ns at ss with res and cap low and 105.8 ns at ff with res and cap high. The sense inverter's threshold had been set to cancel the RC spread when process and passives move together, so the two spreads added when they moved apart, and the MIM ramp's time to half of vdd spread from 22.6 to 43.7 ns between those two crossings (by hand). The width is now a rising ramp followed by a falling ramp, each sensed by the same kind of starved inverter, so a threshold shift lengthens one and shortens the other, and both ramps are timed by gate oxide, which does not follow the MIM corner. With the flop requests below, the width reads 57.2 to 85.6 ns over the three corners and the six crossings (strobe bench, signoff sim), and the one-shot draws 121 nA while strobing at tt against 88 nA before.
 
 **The one-shot fired a 1 ns strobe at every falling clock edge.** Its rising-edge request was an and gate of the clock and a flag, and the flag was cleared by the inverted clock. At the converter benches' step the flag cleared before the and gate saw the clock fall, so two frames at tt with strobes on rising edges only carried 146 strobes where 73 were due, the extra ones 1 ns long (by hand, function bench settings with a 0.25 us step limit). The strobe bench, with 1 ns steps, showed none. Each request is now a kit flop with asynchronous reset, clocked on its own edge and cleared when the falling ramp trips, so no gate compares the clock with a copy of itself.
 
