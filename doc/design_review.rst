@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design by three reviewers who took no part in it, working from the specification
 and the plan by hand calculation. Their nine faults were fixed in the plan. A second reading of the plan and the
 specification raised five more cases, numbered R1 to R5 below. A review of the first-cut circuits and of the
-revised plan added cases 10 to 20. Each case has the test or run that covers it, and the result of that run.
+revised plan added cases 10 to 20, and a review of the drawn core's results added cases 21 to 30. Each case has
+the test or run that covers it, and the result of that run.
 Results name the bench and corner; "sim" runs were made with ``signoff sim`` and "CI" results come from
 ``make check``. Where a case is not closed, its row says what is open and where it is listed.
 
@@ -189,3 +190,79 @@ Results name the bench and corner; "sim" runs were made with ``signoff sim`` and
      - Output latch, transparent while the strobe is low, so the outputs move only at the end of a strobe.
      - decision bench prints the delay from a clock edge to an output change: 69, 73 and 84 ns at ff_hot, tt and ss_cold (CI). The flow's input delays
        come with the flow, which is not built yet.
+   * - 21
+     - A frame that reaches count 96 undecided leaves the OTA off balance when the next auto-zero starts; -0.9 mV
+       read -68 after an undecided frame of +0.12 mV, and six frames at zero input alternated between -194 and
+       +395 uV.
+     - breaks function
+     - az closes only after the OTA and cm have recovered: the output is parked on cm for 16 slots (40 us) and
+       az closes at 16.5 T.
+     - offset_after bench with a frame before of +0.15 and -0.15 mV that grows to its end undecided, row
+       offset_after_undecided of the project's own (15 uV): 1.65, 1.83 and 1.85 uV at tt, ss_cold and ff_hot
+       at 70 C (sim), 559 uV with the old park of 2 slots (by hand, tt). The six-frame run at seed 1 now reads
+       -270, -257, -258, -258, -255 and -255 uV, against -240 uV from the offset bench for that seed (by hand).
+   * - 22
+     - The repeating-state offset was 50 uV + 1.35 uV per mV of vaz - cm, with vaz - cm of 48 mV sigma: 351 uV
+       against 150.
+     - misses offset
+     - Cut the raw offset and the slope, trace the intercept (plan).
+     - Not mended. The longer park leaves a shorter auto-zero phase (108.75 us against 133.75), so r grew (0.31
+       at seed 1) and the row reads worse; listed in signoff/pending with the CI figure. The split of the raw
+       offset and the trace of the intercept are recorded in doc/offset_budget.md where they were run.
+   * - 23
+     - The noise split puts 5.8 of xi = 10.3 in the nMOS mirror outputs and 1.5 to 1.8 in the bias's noise
+       through vbp.
+     - misses noise
+     - Judge every change on the measured split (plan).
+     - The noise bench prints the split by device group and the flicker part at every corner at 70 C where it
+       was built (doc/noise_estimate.md). No circuit change yet; the row is listed.
+   * - 24
+     - B of 0.1 does not fit 4 uW (4.21 uW at constant Gm).
+     - misses power
+     - B of 0.15 or more (plan).
+     - No change of B was made; B stays 0.25. Power is judged by the power bench at tt.
+   * - 25
+     - The raw offset's parts were assumed, not measured, and Gm/gm_aux reached 10.5 over the codes.
+     - misses offset
+     - Mismatch on one device group at a time over 20 seeds; Gm/gm_aux of 8 or less (plan).
+     - Split run outside CI where recorded in doc/offset_budget.md. Gm/gm_aux is unchanged (core_az_ratio,
+       CI); listed with the offset row.
+   * - 26
+     - A 30 us park leaves 1.8 to 4.0% of the dump into cm, 14 to 31 uV after an 80 mV frame.
+     - margin too thin
+     - Park sized on the measured recovery (plan).
+     - The recovery was measured after an undecided frame at ss_cold and 0 C with pg, cm, the output and vaz
+       saved (by hand, design notes): cm was 5 mV high when az closed after a 2-slot park and back within
+       0.1 mV 40 us after rst closed. The offset after a +-80 mV frame moves by 2.55, 2.94 and 1.98 uV at tt,
+       ss_cold and ff_hot at 70 C with the 16-slot park, row offset_after_80mv, now at every corner (sim).
+   * - 27
+     - The function and convert benches carried 132 of the 219 CPU-minutes of CI.
+     - margin too thin
+     - Cut the converter frames (plan).
+     - The convert bench converts each sample from a solved auto-zero and stops a clock after its decision,
+       without the controller, and characterises tau at codes 1, 8 and 15 and the chosen one: 362 s of CPU at
+       tt against 753 s (sim). The one-shot no longer fires a 1 ns strobe at every falling edge, which took
+       14% off a conversion frame (by hand). CI's time is in the README.
+   * - 28
+     - The path of case 21: the return mirror's gate pg, pulled 65 mV off balance by the growth, recovers with
+       about 5.3 us, and the output floated on it for the half clock before az closed.
+     - breaks function
+     - Park of case 21.
+     - Recovery record in the design notes: after a 2-slot park vaz rose by 4.4 mV during the auto-zero phase
+       and kept 1.3 mV, after a 16-slot park it moved by 0.3 mV (by hand, ss_cold, 0 C).
+   * - 29
+     - S_ocm's opening leaves the output 19 mV below cm just before az closes onto it.
+     - misses offset
+     - A dummy on S_ocm's output side, or the charge cancelled another way (plan).
+     - Seen again after the 16-slot park: the output sat 18.1 mV below cm just before az closed (by hand,
+       ss_cold, 0 C). Not mended; its share of the intercept is recorded in doc/offset_budget.md where it was
+       run, and the case is listed.
+   * - 30
+     - A comparator decided a crossing with va 96 mV below vthp, and an output pulsed for 53 ns at the start of
+       a strobe.
+     - breaks function
+     - The false decision's cause found and mended, and an output latch that cannot move while the strobe is
+       high.
+     - The one-shot fired a 1 ns strobe at every falling clock edge at the converter benches' step (by hand);
+       its requests now come from kit flops. The standby bench at ff_hot converts 0.12 mV after -0.6 mV, which
+       decides late: -96, no decision (sim).
