@@ -33,9 +33,11 @@ xladder vref 0 en enb lcm vthp vthn tap16 tap128 eritau_ladder
 ac lin 1 1e3 1e3
 let gm_s = mean(mag(i(vsense)))
 let gm_aux_s = mean(mag(i(vsensea)))
-noise v(iout) vin dec 10 10 1e6
+* every device's contribution, binary because the plot holds some 6000 vectors
+noise v(iout) vin dec 20 1 1e6 1
 setplot noise1
-wrdata ota_noise.txt onoise_spectrum
+set filetype=binary
+write ota_noise.raw all
 setplot ac1
 noise v(lcm) vref dec 10 0.1 1e6 1
 setplot noise4

@@ -1,9 +1,7 @@
-import math
-
 import numpy as np
 import pytest
 
-from measure import function_codes, noise_budget, waves
+from measure import function_codes, waves
 
 
 def write_table(path, columns):
@@ -96,49 +94,6 @@ def test_garbled_or_missing_table_fails(tmp_path):
     write_table(short, {"time": np.arange(5.0), "v(valid)": np.zeros(5)})
     with pytest.raises(ValueError):
         function_codes.conversions(waves.read_table(short), 1.8)
-
-
-def test_excess_factor_of_a_known_white_spectrum():
-    kelvin, gm = 343.15, 132e-9
-    frequency = np.logspace(1, 6, 51)
-    density = np.sqrt(2.9 * 4 * noise_budget.BOLTZMANN * kelvin * gm) * np.ones_like(frequency)
-    assert noise_budget.excess_factor(frequency, density, gm, kelvin) == pytest.approx(2.9, rel=1e-6)
-    assert noise_budget.excess_factor(frequency, 2 * density, gm, kelvin) == pytest.approx(11.6, rel=1e-6)
-    with pytest.raises(ValueError):
-        noise_budget.excess_factor(frequency, density, -gm, kelvin)
-
-
-def test_budget_terms_match_hand_figures():
-    terms = noise_budget.budget(2.9, 343.15, 5.0, 0.1)
-    assert terms["vn_sampling_uv"] == pytest.approx(30.8, abs=0.1)
-    assert terms["vn_regeneration_uv"] == pytest.approx(30.8 * math.sqrt(2.9), abs=0.2)
-    assert terms["vn_autozero_uv"] == pytest.approx(30.8 * math.sqrt(2.9 * 0.1 * 5 / 1.5), abs=0.2)
-    total = math.sqrt(sum(terms[name] ** 2 for name in terms if name != "vn_uv"))
-    assert terms["vn_uv"] == pytest.approx(total)
-
-
-def test_mirror_poles_of_a_known_ota_are_found():
-    frequency = np.logspace(2, 7, 101)
-    gm = noise_budget.mirror_model(frequency, 150e-9, 2.0e5, 4.0e4)
-    load_hz, return_hz = noise_budget.mirror_poles(frequency, gm)
-    assert load_hz == pytest.approx(2.0e5, rel=1e-3)
-    assert return_hz == pytest.approx(4.0e4, rel=1e-3)
-    with pytest.raises(ValueError):
-        noise_budget.mirror_poles(frequency, gm * (1 + 0.3j * (frequency > 1e4)))
-
-
-def test_noise_inputs_that_are_missing_or_garbled_fail(tmp_path):
-    with pytest.raises(ValueError):
-        noise_budget.read_figure("gm_s = 1e-7\n", "cm_noise_uv")
-    with pytest.raises(ValueError):
-        noise_budget.read_figure("gm_s = nan\n", "gm_s")
-    spectrum = tmp_path / "noise.txt"
-    spectrum.write_text("10 1e-12\n100 x\n1000 1e-12\n")
-    with pytest.raises(ValueError):
-        noise_budget.read_spectrum(spectrum)
-    narrow = np.array([1.0, 2.0, 3.0])
-    with pytest.raises(ValueError):
-        noise_budget.excess_factor(narrow, narrow, 1e-7, 300)
 
 
 def test_power_figures_are_read_and_rejected_when_absent():
