@@ -112,7 +112,7 @@ Devices are grouped by instance name in the bench's hierarchy (xdut is the OTA u
 
 ## Results
 
-Noise bench at 70 C, `signoff sim`, one run per corner. The previous band's figures come from the same bench before the change.
+Noise bench at 70 C, `signoff sim`, one run per corner. The previous band's figures come from the same bench at commit 9a4e878, with the flat 1 to 20 kHz band.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
