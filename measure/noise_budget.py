@@ -13,11 +13,11 @@ C_SAMPLE = 5e-12
 C_AUTOZERO = 1.5e-12
 POLE_FIT_HZ = (1e2, 1e5)
 
-# frame timing of the controller (slots of 2.5 us): az closed over slots 16 to 59, growth from slot 64
+# frame timing of the controller (slots of 2.5 us): az closed from 16.5 to 60 T, growth from 64.5 T
 TAU = 40e-6
 FRAME = 400e-6
-AUTOZERO = 110e-6
-HOLD = 10e-6
+AUTOZERO = 108.75e-6
+HOLD = 11.25e-6
 WINDOW_POINTS_PER_DECADE = 10000
 WINDOW_COVERAGE = 0.99
 SPLIT_TOLERANCE = 1e-3

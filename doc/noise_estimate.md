@@ -43,12 +43,12 @@ While az is closed the output current charges C_AZ, and the auxiliary input's cu
 ```
 r = exp(-T_AZ/tau_AZ)
 ```
-One phase of T_AZ = 110 us (slots 16 to 59) keeps a share r of the value stored a frame earlier (0.34 at every corner), so the stored window reaches into earlier frames with weights r^k. Its area stays 1, and the integral of g_a^2 stays 1/(2 tau_AZ), whatever T_AZ is.
+One phase of T_AZ = 108.75 us (az closes at 16.5 T and opens at 60 T) keeps a share r of the value stored a frame earlier (0.34 at every corner), so the stored window reaches into earlier frames with weights r^k. Its area stays 1, and the integral of g_a^2 stays 1/(2 tau_AZ), whatever T_AZ is.
 
 ```
 v_n = (1/Gm) [ integral g_r(s) i_n(s) ds - integral g_a(u) i_n(-t_hold - u) du ]
 ```
-During the growth the stored current is subtracted from the live one. The stored window ends t_hold = 10 us (slots 60 to 63) before the growth begins.
+During the growth the stored current is subtracted from the live one. The stored window ends t_hold = 11.25 us (60 T to 64.5 T) before the growth begins.
 
 ```
 sigma^2 = xi kT/(Gm tau) + xi kT/(Gm tau_AZ) = xi kT/C_A + xi kT/(ratio C_AZ)
@@ -83,8 +83,8 @@ The constants of W are the following:
 |---|---|---|
 | tau | 40 us | the trim's target at every corner, not C_A/Gm at the bench's code 8 |
 | tau_AZ | ratio C_AZ tau/C_A, 101 to 102 us | ratio from the bench at code 8 |
-| T_AZ | 110 us | slots 16 to 59 |
-| t_hold | 10 us | slots 60 to 63 |
+| T_AZ | 108.75 us | 16.5 T to 60 T |
+| t_hold | 11.25 us | 60 T to 64.5 T |
 | T_frame | 400 us | 160 slots |
 
 From the tt spectrum by hand, T_AZ of 80 or 150 us moves xi by +0.10 or -0.05, t_hold of 20 us by -0.19, and tau of 30 or 50 us by +0.14 or -0.02. The regeneration window alone, without the cancellation, would read xi = 15.8 from the same spectrum, and more as its lower edge falls.
@@ -112,17 +112,17 @@ Devices are grouped by instance name in the bench's hierarchy (xdut is the OTA u
 
 ## Results
 
-Noise bench at 70 C, `signoff sim`, one run per corner. The previous band's figures come from the same bench at commit 9a4e878, with the flat 1 to 20 kHz band.
+Noise bench at 70 C, `signoff sim`, one run per corner with the constants above. The previous band's figures come from the same bench at commit 9a4e878, with the flat 1 to 20 kHz band.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | xi, 1 to 20 kHz (previous) | 10.29 | 10.26 | 10.76 |
 | vn_uv (previous) | 121.7 | 121.5 | 124.2 |
-| xi | 10.18 | 10.09 | 10.71 |
+| xi | 10.14 | 10.04 | 10.67 |
 | xi_flicker | 0.96 | 0.96 | 1.09 |
-| xi_mirror_n | 5.58 | 5.20 | 5.98 |
-| xi_bias | 1.81 | 2.24 | 1.80 |
-| xi_load_n | 1.38 | 1.26 | 1.50 |
+| xi_mirror_n | 5.59 | 5.21 | 5.99 |
+| xi_bias | 1.76 | 2.18 | 1.75 |
+| xi_load_n | 1.38 | 1.27 | 1.51 |
 | xi_mirror_p | 0.95 | 0.93 | 0.96 |
 | xi_main_pair | 0.38 | 0.37 | 0.39 |
 | xi_aux_pair | 0.038 | 0.036 | 0.039 |
@@ -133,8 +133,8 @@ Noise bench at 70 C, `signoff sim`, one run per corner. The previous band's figu
 | xi_steering, xi_rest | below 2e-6 | below 2e-6 | below 2e-6 |
 | gm_ratio | 8.46 | 8.43 | 8.50 |
 | tau_az_us | 101.6 | 101.2 | 102.0 |
-| vn_regeneration_uv | 98.2 | 97.8 | 100.7 |
-| vn_autozero_uv | 61.6 | 61.5 | 63.1 |
+| vn_regeneration_uv | 98.0 | 97.5 | 100.5 |
+| vn_autozero_uv | 61.5 | 61.3 | 63.0 |
 | vn_sampling_uv | 30.8 | 30.8 | 30.8 |
 | vn_cm_uv | 16.5 | 15.7 | 17.3 |
-| vn_uv, against 80 | 121.1 | 120.6 | 124.0 |
+| vn_uv, against 80 | 120.8 | 120.3 | 123.8 |
