@@ -6,6 +6,8 @@ eritau decision: comparator decisions at the converter benches' settings against
 
 .param delta = 0
 .param jump = 0
+.param far = 0
+.param shift = 0
 
 vdd vdd 0 {vdd}
 vref vref_src 0 {vref}
@@ -30,12 +32,13 @@ cwvthn vthn 0 20f
 
 * each comparator sees its own held input: delta above vthp for the high one, delta below vthn
 * for the low one, both through 100 kOhm onto 5 pF; jump moves both between the first two strobes
-ehigh high_src 0 vthp 0 1
-vhigh high_in high_src pwl(0 {delta} 1.6u {delta} 1.61u {delta + jump})
+* with far = 1 both inputs sit shift from cm instead, as va does in the converter
+ehigh high_src 0 value = {v(vthp) + far * (v(cm) - v(vthp))}
+vhigh high_in high_src pwl(0 {delta + shift} 1.6u {delta + shift} 1.61u {delta + shift + jump})
 rhigh high_in va_high 100k
 xcahigh va_high 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-elow low_src 0 vthn 0 1
-vlow low_src low_in pwl(0 {delta} 1.6u {delta} 1.61u {delta + jump})
+elow low_src 0 value = {v(vthn) + far * (v(cm) - v(vthn))}
+vlow low_src low_in pwl(0 {delta - shift} 1.6u {delta - shift} 1.61u {delta - shift + jump})
 rlow low_in va_low 100k
 xcalow va_low 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
@@ -65,12 +68,26 @@ let strobes = 4
 let windows = 1800
 let coarse_hi = vector(strobes)
 let coarse_lo = vector(strobes)
+let shifts = vector(6)
+let far_pulses = 0
+let far_differ = 0
+let far_index = 0
+let far_strobes = 3
+let pass = 0
 
 * 50 ps breakpoints over 90 ns from each of the four clock edges
 let index = vector(2 * windows * strobes)
 let point = floor(index / 2)
 let window = floor(point / windows)
 let fine = (1 - index % 2) * (1u + window * 1.25u + (point - window * windows) * 50p)
+
+* for the far runs only over the first 30 ns of each strobe, where it starts and decides, to save CPU time
+* a decision lost at the strobe's end still shows as a pulse in either run
+let far_windows = 600
+let index = vector(2 * far_windows * far_strobes)
+let point = floor(index / 2)
+let window = floor(point / far_windows)
+let far_fine = (1 - index % 2) * (1u + window * 1.25u + (point - window * far_windows) * 50p)
 
 let deltas = vector(6)
 let deltas[0] = 0.5m
@@ -116,8 +133,63 @@ while count lt length(deltas)
   let count = count + 1
 end
 
+* inputs far inside the window, where neither output may rise at all
+* three strobes a run, each followed by a clock period that holds the next strobe's start
+* a period in which an output rises anywhere counts once, and so does a stuck output
+alterparam far = 1
+alterparam delta = 0
+alterparam jump = 0
+let shifts[0] = 5m
+let shifts[1] = -5m
+let shifts[2] = 20m
+let shifts[3] = -20m
+let shifts[4] = 80m
+let shifts[5] = -80m
+while far_index lt length(shifts)
+  let value = shifts[far_index]
+  alterparam shift = $&value
+  let pass = 0
+  while pass lt 2
+    reset
+    if pass eq 1
+      alter @vstep[pwl] = far_fine
+    end
+    tran 0.1u 4.55u
+    let k = 0
+    while k lt far_strobes
+      let from = 1.1u + k * 1.25u
+      let to = from + 1.25u
+      if to gt 4.55u
+        let to = 4.55u
+      end
+      * a failed measurement counts as a pulse
+      let top_hi = 2 * half
+      let top_lo = 2 * half
+      meas tran top_hi max v(cmp_hi) from=$&from to=$&to
+      meas tran top_lo max v(cmp_lo) from=$&from to=$&to
+      let far_pulses = far_pulses + (top_hi gt half) + (top_lo gt half)
+      let at = 2u + k * 1.25u
+      meas tran level_hi find v(cmp_hi) at=$&at
+      meas tran level_lo find v(cmp_lo) at=$&at
+      if pass eq 0
+        let coarse_hi[k] = level_hi gt half
+        let coarse_lo[k] = level_lo gt half
+      else
+        let far_differ = far_differ + ((level_hi gt half) ne coarse_hi[k]) + ((level_lo gt half) ne coarse_lo[k])
+      end
+      let k = k + 1
+    end
+    let pass = pass + 1
+  end
+  let millivolts = shifts[far_index] * 1000
+  echo "far $&millivolts mV: $&far_pulses periods with an output up, $&far_differ decisions differ, so far"
+  let far_index = far_index + 1
+end
+
 * delay from a clock edge to the outputs, both inputs moving from 2 mV short to 2 mV past
 * the preamplifier takes a few strobes to follow, so the edge is the last one before the change
+alterparam far = 0
+alterparam shift = 0
 alterparam delta = -2m
 alterparam jump = 4m
 reset
@@ -141,5 +213,9 @@ echo "decisions_off_sign = $&wrong"
 echo "decisions_off_sign_past_2mv = $&wrong_past"
 echo "cmp_output_delay_hi_ns = $&delay_hi"
 echo "cmp_output_delay_lo_ns = $&delay_lo"
+let far_outputs = far_pulses + far_differ
+echo "far_pulses = $&far_pulses"
+echo "far_decisions_differ = $&far_differ"
+echo "far_outputs = $&far_outputs"
 .endc
 .end

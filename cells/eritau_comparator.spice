@@ -42,17 +42,24 @@ xcrossn2 pre_n pre_p vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=3 ad=0.435 as=0
 xcrossn3 pre_n pre_p vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * latch clock, low while strobe and en are both high
-* double width so that evaluation starts within a nanosecond of the strobe edge
+* double width so that the output latch closes and evaluation starts within a nanosecond of the strobe edge
 xclk_a latch_clock strobe vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xclk_b latch_clock en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xclk_c latch_clock strobe clock_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xclk_d clock_mid en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* inverted latch clock for the output latch, sized as the clock gate's own devices
-xclkb_p latch_clock_b latch_clock vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* strongarm clock, two inverters behind the latch clock
+* the strongarm can start evaluating only after the output latch has closed, and it is reset only after
+* the output latch has opened, whatever the corner
+* minimum size, since latch_clock_b drives one gate
+xclkb_p latch_clock_b latch_clock vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclkb_n latch_clock_b latch_clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pull-up and pull-down as strong as the clock gate's, since it drives the tail and the four resets
+xarm_p arm_clock latch_clock_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xarm_n arm_clock latch_clock_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * strongarm latch, pmos inputs on the low preamplifier outputs
-xlatch_tail latch_tail latch_clock vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlatch_tail latch_tail arm_clock vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 2 um2 each, so the latch adds under 1 mV after the preamplifier gain
 xlatch_inp drain_p pre_p latch_tail vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlatch_inn drain_n pre_n latch_tail vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -63,10 +70,10 @@ xlatch_pn decide_n decide_p drain_n vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.5 ad
 xlatch_np decide_p decide_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlatch_nn decide_n decide_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * reset to vss, minimum size
-xreset_dp drain_p latch_clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xreset_dn drain_n latch_clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xreset_p decide_p latch_clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xreset_n decide_n latch_clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xreset_dp drain_p arm_clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xreset_dn drain_n arm_clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xreset_p decide_p arm_clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xreset_n decide_n arm_clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 35 fF on each decide node, so that its charge is well above chgtol and the simulator's truncation
 * error follows the decision at the converter benches' step
 xcdecide_p decide_p vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
@@ -96,21 +103,29 @@ xqb_nc qb_low en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xchold hold vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xchold_b hold_b vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
-* output latch, transparent while latch_clock is high (strobe low)
+* output latch, open while latch_clock is high (strobe low)
 * the outputs move only at the end of a strobe, so a clock edge always reads the strobe before it
-* clocked inverters, so that hold sees only gates and the output latch cannot disturb the sr latch
+* gated nand latch: the clock reaches only the two input gates, so the held pair has no clocked device
+* and no second clock phase whose skew could open it during a strobe
+* hold and hold_b each drive one gate, so the output latch cannot disturb the sr latch
 * minimum size, since each drives one gate and the 35 fF below sets its edges
-xol_ip1 ol_p1 hold vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xol_ip2 shown_b latch_clock_b ol_p1 vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xol_in2 shown_b latch_clock ol_n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xol_in1 ol_n1 hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xol_fp shown shown_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xol_fn shown shown_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xol_kp1 ol_p2 shown vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xol_kp2 shown_b latch_clock ol_p2 vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xol_kn2 shown_b latch_clock_b ol_n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xol_kn1 ol_n2 shown vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 35 fF on both sides of the keeper loop, for the same reason as on hold
+xol_sp1 open_set_b hold vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xol_sp2 open_set_b latch_clock vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xol_sn2 open_set_b latch_clock ol_set_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xol_sn1 ol_set_mid hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xol_rp1 open_reset_b hold_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xol_rp2 open_reset_b latch_clock vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xol_rn2 open_reset_b latch_clock ol_reset_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xol_rn1 ol_reset_mid hold_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xol_qp1 shown open_set_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xol_qp2 shown shown_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xol_qn1 shown open_set_b ol_shown_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xol_qn2 ol_shown_mid shown_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xol_qbp1 shown_b open_reset_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xol_qbp2 shown_b shown vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xol_qbn1 shown_b open_reset_b ol_shown_b_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xol_qbn2 ol_shown_b_mid shown vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 35 fF on both sides of the held pair, for the same reason as on hold
 xcshown shown vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcshown_b shown_b vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
