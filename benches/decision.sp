@@ -15,7 +15,8 @@ rref vref_src vref 1k
 
 * 400 kHz clock with 5 ns edges through the pad, buffered as in eritau_analog
 * edges at 1 us + k 1.25 us, so the strobes come on both edges
-vclk clk_src 0 pulse(0 {vdd} 1u 5n 5n 1.245u 2.5u)
+.param clock_edge = 5n
+vclk clk_src 0 pulse(0 {vdd} 1u {clock_edge} {clock_edge} {1.25u - clock_edge} 2.5u)
 rclk clk_src clk 1k
 xclk clk 0 0 vdd vdd clk_buf sky130_fd_sc_hd__buf_1
 
@@ -68,6 +69,8 @@ let strobes = 4
 let windows = 1800
 let coarse_hi = vector(strobes)
 let coarse_lo = vector(strobes)
+let reference_hi = vector(strobes)
+let reference_lo = vector(strobes)
 let shifts = vector(6)
 let far_pulses = 0
 let far_differ = 0
@@ -136,6 +139,9 @@ end
 * inputs far inside the window, where neither output may rise at all
 * three strobes a run, each followed by a clock period that holds the next strobe's start
 * a period in which an output rises anywhere counts once, and so does a stuck output
+* the third run of each input has 90 ns clock edges, which make the steps across each strobe start
+* about 6 ns long at the benches' settings, longer than the 2.4 to 3.1 ns seen in a converter frame at
+* ff_hot (by hand). Without the latch's current limit the comparator decided crossings in such runs.
 alterparam far = 1
 alterparam delta = 0
 alterparam jump = 0
@@ -149,7 +155,10 @@ while far_index lt length(shifts)
   let value = shifts[far_index]
   alterparam shift = $&value
   let pass = 0
-  while pass lt 2
+  while pass lt 3
+    if pass eq 2
+      alterparam clock_edge = 90n
+    end
     reset
     if pass eq 1
       alter @vstep[pwl] = far_fine
@@ -157,7 +166,7 @@ while far_index lt length(shifts)
     tran 0.1u 4.55u
     let k = 0
     while k lt far_strobes
-      let from = 1.1u + k * 1.25u
+      let from = 1.2u + k * 1.25u
       let to = from + 1.25u
       if to gt 4.55u
         let to = 4.55u
@@ -171,16 +180,22 @@ while far_index lt length(shifts)
       let at = 2u + k * 1.25u
       meas tran level_hi find v(cmp_hi) at=$&at
       meas tran level_lo find v(cmp_lo) at=$&at
-      if pass eq 0
+      if pass eq 1
+        let reference_hi[k] = level_hi gt half
+        let reference_lo[k] = level_lo gt half
+        let far_differ = far_differ + (reference_hi[k] ne coarse_hi[k]) + (reference_lo[k] ne coarse_lo[k])
+      else
         let coarse_hi[k] = level_hi gt half
         let coarse_lo[k] = level_lo gt half
-      else
-        let far_differ = far_differ + ((level_hi gt half) ne coarse_hi[k]) + ((level_lo gt half) ne coarse_lo[k])
+      end
+      if pass eq 2
+        let far_differ = far_differ + (reference_hi[k] ne coarse_hi[k]) + (reference_lo[k] ne coarse_lo[k])
       end
       let k = k + 1
     end
     let pass = pass + 1
   end
+  alterparam clock_edge = 5n
   let millivolts = shifts[far_index] * 1000
   echo "far $&millivolts mV: $&far_pulses periods with an output up, $&far_differ decisions differ, so far"
   let far_index = far_index + 1

@@ -59,7 +59,12 @@ xarm_p arm_clock latch_clock_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 xarm_n arm_clock latch_clock_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * strongarm latch, pmos inputs on the low preamplifier outputs
-xlatch_tail latch_tail arm_clock vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* current limit with its gate at vss, so it never switches
+* 4 um long so that the decide nodes part over several nanoseconds and a time step of 3 to 6 ns across
+* the strobe start leaves the decision to the inputs; without it, or with a 1 um tail, such steps decided
+* crossings 96 mV inside the window (45 and 90 ns clock edges, ff_hot, by hand)
+xlatch_limit tail_top vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlatch_tail latch_tail arm_clock tail_top vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 2 um2 each, so the latch adds under 1 mV after the preamplifier gain
 xlatch_inp drain_p pre_p latch_tail vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlatch_inn drain_n pre_n latch_tail vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
