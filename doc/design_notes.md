@@ -75,6 +75,10 @@ The fix is in the circuit. Each decide node, each side of the SR latch and each 
 
 **A keeper in the output latch flipped at the start of a strobe.** The output latch is a clocked inverter with a clocked keeper. Without capacitance on the keeper loop, its output rose at the start of a strobe with hold low and fell again at the end, which read as a crossing 36 us into a tap128 frame whose sample was still 19 mV (three frames at tt saved with the comparator nodes). A dynamic latch without the keeper and with 35 fF on the held node passed the decision bench at the three corners, but the three-frame run with it had taken over 14 minutes of CPU when it was stopped, against 4 minutes with the keeper, so the keeper stays with 35 fF on both of its nodes. The same three frames then gave no false pulse, and a tap16 to tap128 difference of 67.0 half counts where va's own crossings give 67.4.
 
+**The output latch's keeper flipped inside one time step.** In converter frames at ff_hot a step of 2.4 to 3.1 ns sometimes crossed the start of a strobe, and within it the clocked inverter, the keeper and the StrongARM all switched, so the keeper loop came out in its other state with hold unchanged: cmp_hi was high for 54 ns with va 83 mV below vthp (by hand, ff_hot, code 5, -0.6 mV then +0.12 mV, drawn core, controller in d_cosim). 10 of 365 strobe starts in those two frames were crossed by such steps. The 35 fF on the keeper's nodes had not prevented it. The output latch is now a gated NAND latch whose held pair has no clocked device, and the StrongARM is clocked two inverters behind the latch's own clock, so it evaluates only after the latch has closed and is reset only after it has reopened.
+
+**The StrongARM was decided by the time step.** With the clock's edges slowed to 45 and 90 ns, so that steps of 3 and 6 ns crossed each strobe's start, the comparator decided a crossing at every rising-edge strobe with va 20 to 96 mV inside the window, in both comparators, while a 50 ps step decided right (by hand, ff_hot). The preamplifier was clean (233 to 287 mV out of 96 to 104 mV in, with the right sign) and va moved by under 1 uV of kickback. The StrongARM came out of one long step with decide_p at 0.96 V against 0.02 V although its inputs favoured the other side by 0.23 V. Its tail now runs through a 4 um long device with its gate on vss, so the decide nodes part over several nanoseconds and steps of 3 and 6 ns leave the decision to the inputs at the three corners. The decision bench holds va 5, 20 and 80 mV from cm on each side at the converter benches' settings, with 5 ns and with 90 ns clock edges, against a 50 ps step (row comparator_far). The comparator's charge per strobe rose by 6.8% and the threshold reads 7.93 mV at 3 sigma (comparator bench, tt, 30 samples).
+
 **The comparator bench read wrong trips with steps of 0.5 us.** With the ramps' step limit raised from 20 ns to 0.5 us to save time, the hysteresis read -8.6 mV in one sample and the 1 mV decisions failed in 11 of 30. With 0.1 us, the step limit of the function bench, the figures agree with 20 ns (0.80 mV offset and 0.98 mV hysteresis in sample 1 at both). The convert bench's conversion frames had a step limit of 0.25 us, and at ff_hot both comparators then gave false pulses every 5 us in a -2 mV frame, which read +2 mV. With 0.1 us the same two frames gave only the two true decisions, at the same CPU time, so every converter deck now uses 0.1 us.
 
 **The first strobe one-shot drew 0.26 to 1.1 uA and its width spread 2.1 times over corners.** Slow RC edges drove crossover current in the receivers, whose thresholds moved with the corner. The one-shot now clears its ramp at once and senses it with an inverter that is current-starved by a 0.5 MOhm resistor, whose threshold follows the corner. The width is 70, 80 and 68 ns at tt, ss_cold and ff_hot (strobe bench), and 55 to 92 ns at the crossings.
