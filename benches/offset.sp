@@ -62,6 +62,7 @@ let left_at = az_opens - 0.1u
 meas tran early find grow at=261.25u
 meas tran late find grow at=391.25u
 meas tran vaz_settled find v(xanalog.xcore.vaz) at=0
+meas tran cm_settled find v(cm) at=0
 meas tran vaz_parked find v(xanalog.xcore.vaz) at=5u
 meas tran vaz_left find v(xanalog.xcore.vaz) at=$&left_at
 meas tran vaz_held find v(xanalog.xcore.vaz) at=200u
@@ -101,11 +102,12 @@ let push_mv = 1e3 * (vaz_pushed - tran1.vaz_parked)
 let retention = 1e3 * (vaz_left_pushed - tran1.vaz_left) / push_mv
 let uv_per_mv = (pushed_uv - frame_uv) / (1e3 * (vaz_held_pushed - tran1.vaz_held))
 let az_ratio = -1e3 / uv_per_mv
+let vaz_cm_mv = 1e3 * (tran1.vaz_settled - tran1.cm_settled)
 
 * each frame starts where the last one left vaz, so the repeating state holds left/(1 - r)
 let vos_uv = frame_uv + uv_per_mv * left_mv * retention / (1 - retention)
 let out_low = tran1.out_low
 let cm_at_az = tran1.cm_at_az
-print tau_us frame_uv pushed_uv left_mv push_mv retention az_ratio vos_uv out_low cm_at_az
+print tau_us frame_uv pushed_uv left_mv push_mv retention az_ratio vaz_cm_mv vos_uv out_low cm_at_az
 .endc
 .end
