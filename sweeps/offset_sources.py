@@ -34,6 +34,7 @@ VARIANTS = {
     "ocm_amp_dummy": ["dummy:ocm", "dummy:amp"],
     "ocm_dummy_amp_ideal": ["dummy:ocm", "ideal:amp"],
     "no_phase_coupling": ["uncouple"],
+    "no_vaz_tail_coupling": ["untail"],
     "no_junction_leak": ["junctions"],
 }
 
@@ -69,9 +70,11 @@ def edit_core(lines, edits):
                         line = re.sub(r"\bad=\S+", "ad=0", re.sub(r"\bpd=\S+", "pd=0", line))
                     if source in ("va", "vaz"):
                         line = re.sub(r"\bas=\S+", "as=0", re.sub(r"\bps=\S+", "ps=0", line))
-        if line.startswith("C") and "uncouple" in edits:
+        if line.startswith("C"):
             nets = set(line.split()[1:3])
-            if nets & PHASES and nets & SIGNALS:
+            if "uncouple" in edits and nets & PHASES and nets & SIGNALS:
+                drop = True
+            if "untail" in edits and nets == {"vaz", "xota_ta"}:
                 drop = True
         if not drop:
             out.append(line)
@@ -96,7 +99,10 @@ def edit_core(lines, edits):
     return out
 
 
-def make(sample, folder, edits):
+def make(sample, folder, edits, mismatch):
+    # the extracted core interleaves switch and OTA devices, so removing one shifts every later draw
+    if mismatch and any(edit.startswith("ideal") for edit in edits):
+        raise SystemExit(f"{folder.name} removes devices, which changes the mismatch sample")
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(sample.parent.parent.parent / "spice/.spiceinit", folder / ".spiceinit")
 
@@ -107,7 +113,8 @@ def make(sample, folder, edits):
     (folder / "cells.spice").write_text("\n".join(cells[:start] + core + cells[end + 1:] + [IDEAL]) + "\n")
 
     deck = (sample / "run.sp").read_text()
-    deck = deck.replace(".param MC_MM_SWITCH=1", ".param MC_MM_SWITCH=0")
+    if not mismatch:
+        deck = deck.replace(".param MC_MM_SWITCH=1", ".param MC_MM_SWITCH=0")
     deck = deck.replace(".save v(xanalog.va)", ".save v(xanalog.xcore.out) v(xanalog.va)")
     deck = deck.replace("meas tran cm_at_az", EXTRA_MEAS + "meas tran cm_at_az")
     deck = deck.replace("let out_low = tran1.out_low", EXTRA_PRINT + "let out_low = tran1.out_low")
@@ -127,12 +134,13 @@ def main():
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", default="build/offset_sources")
     parser.add_argument("--only", nargs="*", default=list(VARIANTS))
+    parser.add_argument("--mismatch", action="store_true", help="keep the sample's mismatch")
     args = parser.parse_args()
 
     folders = {}
     for name in args.only:
         folders[name] = ROOT / args.out / name
-        make(args.sample.resolve(), folders[name], VARIANTS[name])
+        make(args.sample.resolve(), folders[name], VARIANTS[name], args.mismatch)
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
         results = dict(zip(folders, pool.map(simulate, folders.values())))
 
