@@ -122,7 +122,7 @@ At Gm/gm_aux of 8.47, 2.88 mV gives vaz - cm of 24.4 mV sigma, and at 7.5 it giv
 
 The slope is the harder part. Of its 1.89 uV/mV, the closure makes 1.24 uV/mV. Scaling the closure with C_out from today's 33 to 38 fF down to 15 fF leaves 0.5 to 0.56 uV/mV, and with the untraced 0.66 uV/mV the slope would be about 1.2 uV/mV, not the 0.7 of the budget. The larger r that came with the park raises the closure's share, and a Gm/gm_aux nearer 7 narrows the spread of vaz - cm but leaves the slope. The extraction couples vaz to the auxiliary tail by 83 fF, the largest of its couplings after vss, but removing that capacitor moved the two-seed slope only from 1.88 to 1.86 uV/mV (seeds 3 and 30, by hand).
 
-A dummy on S_ocm's output side alone makes the intercept worse, 129 uV against 43 uV, because S_ocm's charge on the output, which the dummy takes back, was cancelling most of S_amp's. With a half-size dummy on S_amp's output side as well, the intercept reads 9.8 uV. Both dummies add capacitance to the output. The same script with the mismatch of seeds 3 and 30 kept (vaz - cm of -66 and +67 mV, by hand) gives a two-seed slope of 2.02 uV/mV with both dummies against 1.88 uV/mV without, and moves the offset at the line's centre by -33 uV, as without mismatch. With mismatch kept, only runs that add devices or remove capacitors compare the same sample, because removing a device shifts every later draw.
+A dummy on S_ocm's output side alone makes the intercept worse, 129 uV against 43 uV, because S_ocm's charge on the output, which the dummy takes back, was cancelling most of S_amp's. With a half-size dummy on S_amp's output side as well, the intercept reads 9.8 uV. Both dummies add capacitance to the output. The same script with the mismatch of seeds 3 and 30 kept (vaz - cm of -66 and +67 mV, by hand) gives a two-seed slope of 2.02 uV/mV with both dummies against 1.88 uV/mV without, and moves the offset at the line's centre by -33 uV, as without mismatch. With mismatch kept, only runs that add devices at the end of the core or remove capacitors compare the same sample, because removing a device shifts every later draw. Devices added at the end shift only the comparators' draws, which do not act on va while the strobes are held off.
 
 With a raw offset of 2.88 mV, Gm/gm_aux of 8, a slope of 1.2 uV/mV, 14.8 uV of scatter and an intercept of 10 uV, vaz - cm has 23 mV sigma and the offset reaches about 104 uV as mean and 3 sigma, taking vaz - cm to centre on cm. With today's slope of 1.89 uV/mV it reaches about 148 uV, and with today's slope and the line's intercept of 34 uV about 172 uV.
 
