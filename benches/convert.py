@@ -72,7 +72,7 @@ def ngspice(folder, name, deck):
 
 def characterise(folder, common, codes, vref, name="convert_tau"):
     """tau of the growth of va - cm between tap128 and tap16 above cm on the whole analog part, with the
-    comparators strobing on both edges as in the search frames, one transient per code. Each run stops
+    comparators on va and their strobes held off, one transient per code. Each run stops
     once va passes cm + 1.1 (tap16 - cm), so a slow code costs only its own growth. The stop condition
     is an absolute level on va, since ngspice's stop takes no expression of two nodes."""
     low, high = vref / 128, vref / 16

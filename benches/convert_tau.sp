@@ -12,10 +12,11 @@ vdd vdd 0 {vdd}
 vref vref_src 0 {vref}
 rref vref_src vref 1k
 
-* 400 kHz clock with 5 ns edges through the pad's resistance, rising at each slot start
+* clock and strobes held off: the comparators load va with their inputs, but their strobes moved tau
+* at code 8 by 0.0009% (38.7262 us strobing on both edges, 38.7259 us held off, by hand, tt) and cost
+* five times the CPU time
 .param t = {1 / fclk}
-vclk clk_src 0 pulse(0 {vdd} 0 5n 5n {0.5 * t - 5n} {t})
-rclk clk_src clk 1k
+vclk clk 0 0
 
 * front end: the sample rides on a ground-referred copy of the converter's cm, through 10 kOhm, so
 * the sample's charge does not return through cm
@@ -29,9 +30,8 @@ vt2 trim2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
 vt1 trim1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 vt0 trim0 0 {vdd * (code - 2 * floor(code / 2))}
 
-* the controller's levels from the start of slot 59, with the clock's edges. The operating point is
-* the auto-zero with rst and az closed, and the comparators strobe on both clock edges from amp
-* closing on, as in a search frame
+* the controller's levels from the start of slot 59, at the clock's edges. The operating point is
+* the auto-zero with rst and az closed
 .param first_slot = 59
 vladder ladder_en 0 {vdd}
 vaz az 0 pwl(0 {vdd} {(60 - first_slot) * t} {vdd} {(60 - first_slot) * t + 5n} 0)
@@ -45,8 +45,8 @@ vselin sel_in 0 pwl(0 0 {(61.5 - first_slot) * t} 0 {(61.5 - first_slot) * t + 5
 vselt16 sel_t16 0 0
 vselt128 sel_t128 0 0
 vamp amp 0 pwl(0 0 {(64.5 - first_slot) * t} 0 {(64.5 - first_slot) * t + 5n} {vdd})
-vstroben strobe_en 0 pwl(0 0 {(64.5 - first_slot) * t} 0 {(64.5 - first_slot) * t + 5n} {vdd})
-vstrobeboth strobe_both 0 {vdd}
+vstroben strobe_en 0 0
+vstrobeboth strobe_both 0 0
 
 xanalog vdd 0 vref vin cm clk ladder_en rst smp sel_in sel_t16 sel_t128 az ocm amp
 + strobe_en strobe_both trim3 trim2 trim1 trim0 cmp_hi cmp_lo eritau_analog

@@ -53,7 +53,7 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **Tau missed at ss_cold.** In the first cut code 15 gave only 23.6% more Gm than code 8 in regeneration, and ss_cold reached only 44.7 us. The cause was the slices' gate on va, which grew with the code; drain steering mended it (OTA, above).
 
-**tau was characterised without the comparators.** The convert bench now grows a 4 mV sample on eritau_analog with both comparators strobing on both edges, as in the search frames, at codes 1, 4, 8, 12 and 15, and at the chosen code when it is not among them. Codes 9 and 10 were dropped to save CPU time once the extracted core made every run a quarter longer; with them, bits 0 and 1 moved tau by 5.6% and 11.3% at tt (33.8 and 31.8 us against 35.8 us at code 8). Each run stops when va passes cm + 1.1 (tap16 - cm) ("stop when" in ngspice takes a node against a level, not an expression of two nodes, which first let every run go to its end). Seven codes took 190 to 300 s of CPU a corner with the schematic core.
+**tau was characterised without the comparators.** The convert bench now grows a 4 mV sample on eritau_analog with both comparators strobing on both edges, as in the search frames, at codes 1, 4, 8, 12 and 15, and at the chosen code when it is not among them. Codes 9 and 10 were dropped to save CPU time once the extracted core made every run a quarter longer; with them, bits 0 and 1 moved tau by 5.6% and 11.3% at tt (33.8 and 31.8 us against 35.8 us at code 8). Each run stops when va passes cm + 1.1 (tap16 - cm) ("stop when" in ngspice takes a node against a level, not an expression of two nodes, which first let every run go to its end). Seven codes took 190 to 300 s of CPU a corner with the schematic core. The convert bench now characterises codes 1, 8 and 15 and the chosen code, and holds the clock and the strobes off in those runs: with the comparators strobing on both edges tau at code 8 read 38.7262 us, held off 38.7259 us (by hand, tt), and a run took five times the CPU time.
 
 **The start-up search chose the wrong code.** In the first cut the search chose codes 2, 10 and 8 at tt, ss_cold and ff_hot, where tau is nearest 40 us at 9, 15 and 4, because the comparators decided by the time step (see below). With the repaired comparator it chose 9, 15 and 4 (function bench, CI). At tt it read +-1 mV as 75 and -75 and +-80 mV as 4 and -4. At ss_cold tau at code 15 is still 44.7 us, so +-1 mV read 82 and -83. At ff_hot +1 mV read sign 0, code 79 and -1 mV code 70, 153 counts off, which no single offset explains. That case is open.
 
