@@ -1,12 +1,13 @@
 .subckt eritau_strobe vdd vss clk strobe_en strobe_both strobe
 
-* pulse requests, one flop per clock edge, cleared through its reset when the falling ramp trips
-* flops rather than a latch and flags: a flag cleared by the inverted clock raced the and gate that
-* read the clock, and at the converter benches' step gave a 1 ns strobe at every falling edge
-* strobe_en moves on falling edges, so the rising-edge flop samples it settled
-xreq_rise clk strobe_en done_b vss vss vdd vdd pulse_rise sky130_fd_sc_hd__dfrtp_1
-xboth strobe_en strobe_both vss vss vdd vdd enable_both sky130_fd_sc_hd__and2_1
-xreq_fall clk enable_both done_b vss vss vdd vdd pulse_fall sky130_fd_sc_hd__dfrtn_1
+* enable as it stood at the rising edge
+* the latch closes while clk is high, so strobe_en changing just after the edge can neither cut nor start a pulse
+xsample strobe_en clk vss vss vdd vdd enable_held sky130_fd_sc_hd__dlxtn_1
+xclk_b clk vss vss vdd vdd clk_b sky130_fd_sc_hd__inv_1
+
+* pulse requests, smallest drive since each only feeds one gate
+xrise fired_rise clk enable_held vss vss vdd vdd pulse_rise sky130_fd_sc_hd__and3b_1
+xfall clk fired_fall strobe_en strobe_both vss vss vdd vdd pulse_fall sky130_fd_sc_hd__and4bb_1
 xpulse pulse_rise pulse_fall vss vss vdd vdd pulse sky130_fd_sc_hd__or2_1
 
 * the width is a rising ramp followed by a falling one, each sensed by the same starved inverter,
@@ -37,6 +38,13 @@ xpreset vss pulse vss vss vdd vdd ramp_fall sky130_fd_sc_hd__einvn_0
 xsense_fall ramp_fall fall_ground vss vdd vdd fall_tripped sky130_fd_sc_hd__inv_1
 xsense_fall_res fall_ground vss vss sky130_fd_pr__res_high_po w=0.35 l=500
 xfall_done fall_tripped vss vss vdd vdd done_b sky130_fd_sc_hd__clkinvlp_2
+xdone done_b vss vss vdd vdd done sky130_fd_sc_hd__inv_1
+
+* one flag per clock phase, set when the falling ramp trips and cleared in the other phase
+xfired_rise clk_b fired_rise_b vss vss vdd vdd fired_rise sky130_fd_sc_hd__nor2_1
+xfired_rise_b done fired_rise vss vss vdd vdd fired_rise_b sky130_fd_sc_hd__nor2_1
+xfired_fall clk fired_fall_b vss vss vdd vdd fired_fall sky130_fd_sc_hd__nor2_1
+xfired_fall_b done fired_fall vss vss vdd vdd fired_fall_b sky130_fd_sc_hd__nor2_1
 
 * output, drive 1 is enough for two comparator clock gates
 xout pulse vss vss vdd vdd strobe sky130_fd_sc_hd__buf_1

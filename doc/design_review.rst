@@ -241,8 +241,8 @@ Results name the bench and corner; "sim" runs were made with ``signoff sim`` and
      - Cut the converter frames (plan).
      - The convert bench converts each sample from a solved auto-zero and stops a clock after its decision,
        without the controller, and characterises tau at codes 1, 8 and 15 and the chosen one: 362 s of CPU at
-       tt against 753 s (sim). The one-shot no longer fires a 1 ns strobe at every falling edge, which took
-       14% off a conversion frame (by hand). CI's time is in the README.
+       tt against 753 s (sim); its tau runs hold the clock and strobes off, which moved tau at code 8 by
+       0.0009% and cost a fifth (by hand). CI's time is in the README.
    * - 28
      - The path of case 21: the return mirror's gate pg, pulled 65 mV off balance by the growth, recovers with
        about 5.3 us, and the output floated on it for the half clock before az closed.
@@ -263,6 +263,9 @@ Results name the bench and corner; "sim" runs were made with ``signoff sim`` and
      - breaks function
      - The false decision's cause found and mended, and an output latch that cannot move while the strobe is
        high.
-     - The one-shot fired a 1 ns strobe at every falling clock edge at the converter benches' step (by hand);
-       its requests now come from kit flops. The standby bench at ff_hot converts 0.12 mV after -0.6 mV, which
-       decides late: -96, no decision (sim).
+     - Both false outputs were the time step's (by hand, design notes). The output latch is now a gated NAND
+       latch whose held pair has no clocked device, and the StrongARM's tail runs through a 4 um limit, so steps
+       of 3 and 6 ns across a strobe's start leave the decision to the inputs. The decision bench holds va 5,
+       20 and 80 mV from cm on each side against a 50 ps step, row comparator_far of the project's own: 0 at
+       tt (sim). The standby bench at ff_hot converts 0.12 mV after -0.6 mV, which decides late (CI). The
+       one-shot's short strobe at falling edges is listed.

@@ -56,46 +56,48 @@ Every run ended with figures, and every block kept working at every crossing: th
 
 ### Comparator
 
+The comparator rows are from the comparator of commit c3ad182, with the gated NAND output latch and the StrongARM's tail through a 4 um limit. Only the comparator bench was rerun for them, as `signoff sim -j 1 --samples 0 sweeps/crossings.toml comparator --corner CROSSING`. At ss_1v62_0c the bench's 1 mV decisions left no output edge within its 75 ns stand-in strobe, so cmp_1mv_ok and the delays were not measured there; the case is listed. The converter's own one-shot gives 86 ns at ss_cold, where the decision bench decides every case (signoff sim).
+
 | Figure | Row | Limit | ss_1v62_0c | ff_1v62_70c | ss_1v62_70c | ff_1v98_0c | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|
 | cmp_polarity |  |  | 1 | 1 | 1 | 1 | 1 | 1 |
-| cmp_1mv_ok |  |  | 1 | 1 | 1 | 1 | 1 | 1 |
-| cmp_delay_ns |  |  | 55 | 53.4 | 54.74 | 52.8 | 53.8 | 53.2 |
-| cmp_delay_rise_ns |  |  | 52.87 | 52.53 | 52.95 | 52.23 | 52.56 | 52.4 |
-| cmp_delay_fall_ns |  |  | 55 | 53.35 | 54.74 | 52.77 | 53.74 | 53.17 |
-| cmp_offset_mv |  |  | -2.00e-04 | -2.00e-04 | -2.00e-04 | -1.50e-04 | -1.00e-04 | -1.00e-04 |
-| cmp_offset_lo_mv |  |  | -2.50e-04 | -1.50e-04 | -2.00e-04 | -1.50e-04 | -1.50e-04 | -1.00e-04 |
-| cmp_hysteresis_mv |  |  | 0.9802 | 0.98 | 0.98 | 0.9801 | 0.9982 | 0.9608 |
+| cmp_1mv_ok |  |  | not found | 1 | 1 | 1 | 1 | 1 |
+| cmp_delay_ns |  |  | not found | 53.4 | 54.64 | 52.9 | 53.7 | 53.3 |
+| cmp_delay_rise_ns |  |  | not found | 53.4 | 54.64 | 52.86 | 53.7 | 53.25 |
+| cmp_delay_fall_ns |  |  | not found | 52.68 | 53.32 | 52.33 | 52.8 | 52.56 |
+| cmp_offset_mv |  |  | 5.00e-05 | -5.00e-05 | 5.00e-05 | -1.00e-04 | -5.55e-14 | -5.00e-05 |
+| cmp_offset_lo_mv |  |  | 5.00e-05 | -5.00e-05 | 5.00e-05 | -5.00e-05 | -2.78e-14 | -2.78e-14 |
+| cmp_hysteresis_mv |  |  | 1.78 | 0.9799 | 0.9801 | 0.9802 | 0.9982 | 0.9609 |
 | cmp_threshold_hi_v |  |  | 0.6 | 0.6 | 0.6 | 0.6 | 0.6 | 0.6 |
 | cmp_threshold_lo_v |  |  | 0.4 | 0.4 | 0.4 | 0.4 | 0.4 | 0.4 |
-| cmp_trip_up_hi_v |  |  | 0.6005 | 0.6005 | 0.6005 | 0.6005 | 0.6005 | 0.6005 |
-| cmp_trip_down_hi_v |  |  | 0.5995 | 0.5995 | 0.5995 | 0.5995 | 0.5995 | 0.5995 |
+| cmp_trip_up_hi_v |  |  | 0.6009 | 0.6005 | 0.6005 | 0.6005 | 0.6005 | 0.6005 |
+| cmp_trip_down_hi_v |  |  | 0.5991 | 0.5995 | 0.5995 | 0.5995 | 0.5995 | 0.5995 |
 | cmp_inn_hi_v |  |  | 0.6 | 0.6 | 0.6 | 0.6 | 0.6 | 0.6 |
-| cmp_kick_low_fc |  |  | -1.86e-04 | -6.89e-04 | -2.79e-04 | -4.05e-04 | -2.83e-04 | -4.79e-04 |
-| cmp_kick_fc |  |  | 2.19e-04 | 6.89e-04 | 2.94e-04 | 4.96e-04 | 3.21e-04 | 5.02e-04 |
-| cmp_kick_net_fc |  |  | 4.35e-05 | 9.89e-05 | 4.70e-05 | 7.09e-05 | 4.59e-05 | 8.60e-05 |
-| cmp_current_na |  |  | 79.14 | 89.24 | 83.57 | 106 | 85.22 | 101.6 |
+| cmp_kick_low_fc |  |  | -1.37e-04 | -5.93e-04 | -2.40e-04 | -4.67e-04 | -2.95e-04 | -4.71e-04 |
+| cmp_kick_fc |  |  | 1.42e-04 | 5.93e-04 | 2.40e-04 | 5.12e-04 | 3.18e-04 | 4.71e-04 |
+| cmp_kick_net_fc |  |  | 4.17e-05 | 9.50e-05 | 6.96e-05 | 8.70e-05 | 7.06e-05 | 7.77e-05 |
+| cmp_current_na |  |  | 77.1 | 95.11 | 83.5 | 111.3 | 86.64 | 107.9 |
 | cmp_preamp_gain |  |  | 5.21 | 5.585 | 5.656 | 5.179 | 5.477 | 5.38 |
 | cmp_preamp_lag_us |  |  | 1.709 | 1.979 | 2.022 | 1.653 | 1.815 | 1.776 |
-| cmp_disabled_na |  |  | 0.04635 | 0.1234 | 0.06092 | 0.05384 | 0.0494 | 0.04948 |
-| cmp_disabled_out_v |  |  | 9.83e-07 | 7.24e-07 | 9.80e-07 | 6.54e-07 | 9.17e-07 | 6.31e-07 |
+| cmp_disabled_na |  |  | 0.05797 | 0.1416 | 0.07031 | 0.07755 | 0.06946 | 0.06246 |
+| cmp_disabled_out_v |  |  | 6.37e-07 | 4.34e-07 | 8.02e-07 | 3.71e-07 | 6.77e-07 | 3.41e-07 |
 
 Two runs at ss_1v62_0c by hand, `signoff sim sweeps/crossings.toml comparator --corner ss_1v62_0c` with its 30 samples and `signoff sim sweeps/crossings.toml decision --corner ss_1v62_0c`, met comparator_threshold with a mean and 3 sigma from -5.37 to 7.50 mV, and comparator_step and comparator_sign with 0 of 48 and 0 of 32 decisions.
 
 ### Strobe one-shot
 
-The strobe rows are from the one-shot of commit 9a4e878, which times its pulse with a rising and a falling ramp on gate oxide and takes its requests from two kit flops. Only the strobe bench was rerun for them, as `signoff sim -j 1 --samples 0 sweeps/crossings.toml strobe --corner CROSSING`, and the other blocks' rows are still those of commit 6853028.
+The strobe rows are from the one-shot of commit a5014e1, which times its pulse with a rising and a falling ramp on gate oxide. Only the strobe bench was rerun for them, as `signoff sim -j 1 --samples 0 sweeps/crossings.toml strobe --corner CROSSING`, and the other blocks' rows are still those of commit 6853028.
 
 | Figure | Row | Limit | ss_1v62_0c | ff_1v62_70c | ss_1v62_70c | ff_1v98_0c | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|
-| strobe_width_ns | strobe_width | 50 to 100 ns | 72.78 | 68.17 | 71.08 | 66.76 | 57.16 | 79.56 |
+| strobe_width_ns | strobe_width | 50 to 100 ns | 72.89 | 68.22 | 71.08 | 65.8 | 57.19 | 79.58 |
 | strobe_extra | strobe_misplaced | at most 0 pulses | 0 | 0 | 0 | 0 | 0 | 0 |
-| strobe_width_fall_ns |  |  | 72.79 | 68.23 | 71.02 | 66.8 | 57.15 | 79.57 |
+| strobe_width_fall_ns |  |  | 72.9 | 67.23 | 71.16 | 66.75 | 57.21 | 79.59 |
 | strobe_pulses |  |  | 12 | 12 | 12 | 12 | 12 | 12 |
 | strobe_missing |  |  | 0 | 0 | 0 | 0 | 0 | 0 |
-| strobe_current_na |  |  | 103.9 | 111.3 | 106.0 | 143.6 | 112.8 | 131.5 |
-| strobe_current_both_na |  |  | 200.7 | 212.6 | 204.4 | 284.4 | 215.8 | 254.5 |
-| strobe_idle_na |  |  | 6.979 | 8.366 | 7.181 | 9.278 | 7.724 | 9.326 |
+| strobe_current_na |  |  | 107.6 | 115.6 | 110.2 | 136.5 | 115.7 | 135.3 |
+| strobe_current_both_na |  |  | 210.8 | 212.9 | 214.0 | 274.7 | 226.9 | 263.1 |
+| strobe_idle_na |  |  | 5.247 | 6.744 | 5.704 | 6.826 | 5.449 | 9.097 |
 
 ### Bias
 
@@ -147,14 +149,14 @@ The strobe rows are from the one-shot of commit 9a4e878, which times its pulse w
 |---|---|---|---|---|
 | ota_gain | all six | 75.62 to 78.94 dB | at least 80 dB | listed for the locked corners |
 | gm_flatness | ss_1v62_0c | 6.12 % | at most 5 % | listed for ss_cold |
-| strobe_width | ss_rc_low | 47.6 ns | 50 to 100 ns | mended: 57.16 ns |
-| strobe_width | ff_rc_high | 105.8 ns | 50 to 100 ns | mended: 79.56 ns |
+| strobe_width | ss_rc_low | 47.6 ns | 50 to 100 ns | mended: 57.19 ns |
+| strobe_width | ff_rc_high | 105.8 ns | 50 to 100 ns | mended: 79.58 ns |
 | ladder_current | ss_rc_low | 1.208 uA | at most 1.2 uA | mended: 1.182 uA |
 | az_residual | ff_rc_high | 1.75 % | at most 1 % | listed for ss_cold, and this case under crossings |
 
 Gm flatness at ss_1v62_0c is the headroom case of ss_cold, where the shared tail has little room left at the top of the window. At 70 C and the same supply it reads 4.84 %.
 
-The first one-shot's ramp was an RC of res_high_po and MIM, and its sense inverter's threshold was set to offset the RC's spread when process and passives move together, as at ss_cold and ff_hot. At ss_rc_low and ff_rc_high they move apart and the two spreads added. The one-shot now runs a rising ramp and then a falling one, each sensed by the same kind of starved inverter, so a shift of the threshold lengthens one ramp and shortens the other. Its ramps are timed by gate oxide, because MIM goes low and high with res_high_po. A MIM ramp took 22.6 to 43.7 ns to reach half of vdd from ss_rc_low to ff_rc_high, and the gate-oxide ramp takes 21.9 to 34.3 ns (by hand). The width now reads 57.16 to 79.56 ns at the crossings and 68.37, 85.62 and 57.54 ns at tt, ss_cold and ff_hot (strobe bench, signoff sim). The second ramp and its sensor raise the current while strobing, to 120.7 nA at tt against 88.0 nA with the single ramp (strobe bench, signoff sim).
+The first one-shot's ramp was an RC of res_high_po and MIM, and its sense inverter's threshold was set to offset the RC's spread when process and passives move together, as at ss_cold and ff_hot. At ss_rc_low and ff_rc_high they move apart and the two spreads added. The one-shot now runs a rising ramp and then a falling one, each sensed by the same kind of starved inverter, so a shift of the threshold lengthens one ramp and shortens the other. Its ramps are timed by gate oxide, because MIM goes low and high with res_high_po. A MIM ramp took 22.6 to 43.7 ns to reach half of vdd from ss_rc_low to ff_rc_high, and the gate-oxide ramp takes 21.9 to 34.3 ns (by hand). The width now reads 57.19 to 79.58 ns at the crossings and 67.67, 85.67 and 57.54 ns at tt, ss_cold and ff_hot (strobe bench, signoff sim). The second ramp and its sensor raise the current while strobing, to 123.3 nA at tt against 88.0 nA with the single ramp (strobe bench, signoff sim).
 
 The ladder drew 0.7 % more than its limit at ss_rc_low, with res_high_po at its low corner. Its units are now 31.2 um long instead of 30.5 um, and `signoff sim sweeps/crossings.toml ladder --corner ss_rc_low,tt,ss_cold,ff_hot --samples 0` then read 1.182 uA at ss_rc_low and 0.976, 0.897 and 1.080 uA at tt, ss_cold and ff_hot, with the tap ratio at 8.000. The other crossings of the ladder were not rerun.
 
