@@ -207,15 +207,16 @@ Results name the bench and corner; "sim" runs were made with ``signoff sim`` and
      - misses offset
      - Cut the raw offset and the slope, trace the intercept (plan).
      - Not mended. The longer park leaves a shorter auto-zero phase (108.75 us against 133.75), so r grew (0.31
-       at seed 1) and the row reads worse; listed in signoff/pending with the CI figure. The split of the raw
-       offset and the trace of the intercept are recorded in doc/offset_budget.md where they were run.
+       at seed 1) and the row reads -480 uV (CI); listed. The offset bench prints vaz - cm beside each sample,
+       and the line, the split of the raw offset and the trace of the intercept are in doc/offset_budget.md.
    * - 23
      - The noise split puts 5.8 of xi = 10.3 in the nMOS mirror outputs and 1.5 to 1.8 in the bias's noise
        through vbp.
      - misses noise
      - Judge every change on the measured split (plan).
-     - The noise bench prints the split by device group and the flicker part at every corner at 70 C where it
-       was built (doc/noise_estimate.md). No circuit change yet; the row is listed.
+     - The noise bench prints the split by device group and the flicker part at every corner at 70 C: nMOS
+       mirror outputs 5.2 to 6.0 of xi = 10.0 to 10.7, bias 1.75 to 2.2, flicker about 1.0 (CI). The band
+       follows the derivation in doc/noise_estimate.md. No circuit change yet; the row is listed.
    * - 24
      - B of 0.1 does not fit 4 uW (4.21 uW at constant Gm).
      - misses power
@@ -225,8 +226,9 @@ Results name the bench and corner; "sim" runs were made with ``signoff sim`` and
      - The raw offset's parts were assumed, not measured, and Gm/gm_aux reached 10.5 over the codes.
      - misses offset
      - Mismatch on one device group at a time over 20 seeds; Gm/gm_aux of 8 or less (plan).
-     - Split run outside CI where recorded in doc/offset_budget.md. Gm/gm_aux is unchanged (core_az_ratio,
-       CI); listed with the offset row.
+     - Split over 20 seeds by hand (doc/offset_budget.md): 3.7 mV from the slices on at code 8, 4.0 mV from
+       the nMOS loads and mirrors, 1.2 mV from the return mirror, of 5.4 mV in all. Gm/gm_aux is unchanged
+       (core_az_ratio 8.40 to 8.56, CI); listed with the offset row.
    * - 26
      - A 30 us park leaves 1.8 to 4.0% of the dump into cm, 14 to 31 uV after an 80 mV frame.
      - margin too thin
@@ -242,7 +244,8 @@ Results name the bench and corner; "sim" runs were made with ``signoff sim`` and
      - The convert bench converts each sample from a solved auto-zero and stops a clock after its decision,
        without the controller, and characterises tau at codes 1, 8 and 15 and the chosen one: 362 s of CPU at
        tt against 753 s (sim); its tau runs hold the clock and strobes off, which moved tau at code 8 by
-       0.0009% and cost a fifth (by hand). CI's time is in the README.
+       0.0009% and cost a fifth (by hand). The clean-clone CI run took 173.8 CPU-minutes (convert 21.7,
+       function 63.9), still over 150, and is listed; each bench's time is in the README.
    * - 28
      - The path of case 21: the return mirror's gate pg, pulled 65 mV off balance by the growth, recovers with
        about 5.3 us, and the output floated on it for the half clock before az closed.
@@ -255,8 +258,9 @@ Results name the bench and corner; "sim" runs were made with ``signoff sim`` and
      - misses offset
      - A dummy on S_ocm's output side, or the charge cancelled another way (plan).
      - Seen again after the 16-slot park: the output sat 18.1 mV below cm just before az closed (by hand,
-       ss_cold, 0 C). Not mended; its share of the intercept is recorded in doc/offset_budget.md where it was
-       run, and the case is listed.
+       ss_cold, 0 C). Not mended. Its charge partly cancels others': with S_ocm made an ideal switch the offset
+       without mismatch rose from 43 to 121 uV, and with an output-side dummy to 129 uV (by hand, seed 1's
+       netlist, doc/offset_budget.md), so a dummy alone does not help; listed.
    * - 30
      - A comparator decided a crossing with va 96 mV below vthp, and an output pulsed for 53 ns at the start of
        a strobe.

@@ -38,7 +38,7 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **The shorter sample phase starts the growth late.** With smp closed for 6.25 us the return mirror's gate pg has not settled to the sample when amp closes: 651.1 mV against 643.7 mV with the previous 16.25 us sample phase, about 641 mV settled (by hand, tt, convert bench's deck). The OTA then first gives less than Gm times the sample, so 50 mV crossed 100 mV 28.7 us after amp closed instead of 25.2 us. With the ground-referred front end the convert bench reads 61, 47, 26 and 12 at 2, 5, 20 and 50 mV of both signs at tt (ideal 63, 48, 26 and 11, signoff sim), where the previous frame read 11 at 50 mV with the front end of that time (by hand). The shift is common to the taps, so it cancels in the search's difference, and the conformity's best-fit line takes up most of it. A longer sample phase would shorten the auto-zero phase again, so the frame is kept and the case is listed until the return mirror's pole is raised.
 
-**A clock without breakpoints stepped over the strobes.** A whole-converter frame spends most of its time points at the clock's edges: the pulse source sets four breakpoints a period, and after each the step starts small again. Two frames with the clock's pulse replaced by a squared sine (tanh of a sine, 5.5 ns edges, no breakpoints) took 59 s of CPU and 4,068 points against 142 s and 17,350 (by hand, tt, step limit 0.25 us). The function bench with it read every conversion as code 0: the simulator took the clock's edges 0.1 to 0.3 us late at trtol 7, and the one-shot fired once in a frame. The benches keep the pulse clock.
+**A clock without breakpoints stepped over the strobes.** A whole-converter frame spends most of its time points at the clock's edges: the pulse source sets four breakpoints a period, and after each the step starts small again. Two frames with the clock's pulse replaced by a squared sine (tanh of a sine, 5.5 ns edges, no breakpoints) took 59 s of CPU and 4,068 points against 142 s and 17,350 (by hand, tt, step limit 0.25 us). The function bench with it read every conversion as code 0: the simulator took the clock's edges 0.1 to 0.3 us late at trtol 7, and the one-shot fired once in a frame. The benches keep the pulse clock. ngspice's minbreak option of 10 and 50 ns took 40 to 55% of the points off the same two frames, but both comparators then rose together and +1 mV read 69 and 21 where 71 was right, and a step limit of 0.25 us against 0.1 us saved 8% with the one-shot of that time (by hand), so neither was kept.
 
 **The offset_after bench passed with the amplifier switch held open.** With amp never closing, its shift read 3.57 uV, inside the row, because a sample that does not grow still gives two equal points (by hand, tt, 70 C). Both offset benches now void their run through an undefined vector when the sample does not regenerate (growth of less than tenfold over 130 us in offset_after, a ratio of successive growth steps under 1.5 in the offset bench's pushed run), and with amp held open both then ended in an ngspice error.
 
