@@ -86,8 +86,8 @@ Rows that are not met, and the parts of the specification that are not built yet
 | tests/ | pytest tests, the controller's Icarus testbench, cases and planted faults |
 | flow/ | Yosys and OpenSTA scripts of the controller |
 | signoff/ | the sign-off configurations, the copied limits and the pending list |
-| sweeps/ | the configuration of the crossings, which CI does not run |
-| doc/ | design review, design notes, controller reference, crossings, layout picture |
+| sweeps/ | the configuration of the crossings and the scripts of the offset analysis, which CI does not run |
+| doc/ | design review, design notes, controller reference, crossings, offset budget, noise estimate, layout picture |
 
 ## Run time
 
