@@ -271,5 +271,5 @@ Results name the bench and corner; "sim" runs were made with ``signoff sim`` and
        latch whose held pair has no clocked device, and the StrongARM's tail runs through a 4 um limit, so steps
        of 3 and 6 ns across a strobe's start leave the decision to the inputs. The decision bench holds va 5,
        20 and 80 mV from cm on each side against a 50 ps step, row comparator_far of the project's own: 0 at
-       tt (sim). The standby bench at ff_hot converts 0.12 mV after -0.6 mV, which decides late (CI). The
+       tt, ss_cold and ff_hot (CI). The standby bench at ff_hot converts 0.12 mV after -0.6 mV, which decides late (CI). The
        one-shot's short strobe at falling edges is listed.
