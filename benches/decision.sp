@@ -50,7 +50,9 @@ xblo lo_p 0 0 vdd vdd cmp_lo sky130_fd_sc_hd__buf_1
 xloadhi cmp_hi 0 0 vdd vdd load_hi sky130_fd_sc_hd__inv_1
 xloadlo cmp_lo 0 0 vdd vdd load_lo sky130_fd_sc_hd__inv_1
 
-* breakpoints that hold the reference run's step to 50 ps while a strobe and its latch act
+* breakpoints that hold the reference run's step to 50 ps while a strobe and its latch act: after each
+* breakpoint the step restarts at a tenth of the gap and doubles, so a 90 ps grid gives steps of 48 ps
+* at most and 20 ps on average, at half the points of a 50 ps grid
 vstep step 0 pwl(0 0 1 0)
 rstep step 0 1meg
 
@@ -66,7 +68,7 @@ let differ = 0
 let wrong = 0
 let wrong_past = 0
 let strobes = 4
-let windows = 1800
+let windows = 1000
 let coarse_hi = vector(strobes)
 let coarse_lo = vector(strobes)
 let reference_hi = vector(strobes)
@@ -78,19 +80,19 @@ let far_index = 0
 let far_strobes = 3
 let pass = 0
 
-* 50 ps breakpoints over 90 ns from each of the four clock edges
+* 90 ps breakpoints over 90 ns from each of the four clock edges
 let index = vector(2 * windows * strobes)
 let point = floor(index / 2)
 let window = floor(point / windows)
-let fine = (1 - index % 2) * (1u + window * 1.25u + (point - window * windows) * 50p)
+let fine = (1 - index % 2) * (1u + window * 1.25u + (point - window * windows) * 90p)
 
 * for the far runs only over the first 30 ns of each strobe, where it starts and decides, to save CPU time
 * a decision lost at the strobe's end still shows as a pulse in either run
-let far_windows = 600
+let far_windows = 334
 let index = vector(2 * far_windows * far_strobes)
 let point = floor(index / 2)
 let window = floor(point / far_windows)
-let far_fine = (1 - index % 2) * (1u + window * 1.25u + (point - window * far_windows) * 50p)
+let far_fine = (1 - index % 2) * (1u + window * 1.25u + (point - window * far_windows) * 90p)
 
 let deltas = vector(6)
 let deltas[0] = 0.5m

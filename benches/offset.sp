@@ -50,7 +50,9 @@ clo cmp_lo 0 2f
 .save v(xanalog.va) v(cm) v(xanalog.xcore.vaz) v(az)
 * reltol of 1e-3 moved vos by 0.9 uV against 1e-4 (tt, 70 C) and halves the time
 .options reltol=1e-3 method=gear klu
-.tran 0.1u 395u
+* with the clock and strobes held off no decision rests on the step: a step limit of 0.25 us moved vos
+* by 0.06 uV against 0.1 us (seeds 1 and 18, tt, 70 C) and saves 43% of the time
+.tran 0.25u 395u
 
 .control
 run
@@ -71,7 +73,7 @@ meas tran cm_at_az find v(cm) at=$&az_closes
 
 alterparam push = 15n
 reset
-tran 0.1u 262u
+tran 0.25u 262u
 let grow = v(xanalog.va) - v(cm)
 meas tran pushed40 find grow at=201.25u
 meas tran pushed70 find grow at=231.25u

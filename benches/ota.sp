@@ -13,19 +13,26 @@ vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
 
+* each instance on its own supply, off in the sweeps that do not read it: the DC sweeps go through
+* gmin stepping at many points, and an instance at 0 V adds nothing to that
+vdd_held supply_held 0 {vdd}
+vdd_follow supply_follow 0 {vdd}
+vdd_gain supply_gain 0 {vdd}
+
 * output held at cm
 vheld outh 0 0.5
-xheld vdd 0 inp cm cm cm outh vbp trim3 trim2 trim1 trim0 eritau_ota
+xheld supply_held 0 inp cm cm cm outh vbp trim3 trim2 trim1 trim0 eritau_ota
 
 * output riding on the input, as the amplify switch connects them while the sample grows
 efollow outf 0 inp 0 1
-xfollow vdd 0 inp cm cm cm outf vbp trim3 trim2 trim1 trim0 eritau_ota
+xfollow supply_follow 0 inp cm cm cm outf vbp trim3 trim2 trim1 trim0 eritau_ota
 
 * gain: output swept with both inputs at cm
 vgain outg 0 0.5
-xgain vdd 0 cm cm cm cm outg vbp trim3 trim2 trim1 trim0 eritau_ota
+xgain supply_gain 0 cm cm cm cm outg vbp trim3 trim2 trim1 trim0 eritau_ota
 
 .control
+alter vdd_gain dc=0
 dc vin 0.39 0.61 0.0025
 let gh = deriv(i(vheld))
 let gf = deriv(i(efollow))
@@ -45,6 +52,7 @@ let gm8_ns = gm8_held * 1e9
 let vos_raw_mv = 1000 * (vin_zero - 0.5)
 print gm8_ns gm_held_flat_pct gm_follow_flat_pct gm_flat_pct vos_raw_mv
 
+alter vdd_follow dc=0
 alter vt3 dc=0
 dc vin 0.49 0.51 0.0025
 let g0 = deriv(i(vheld))
@@ -64,6 +72,8 @@ print trim_down_pct trim_up_pct
 alter vt2 dc=0
 alter vt1 dc=0
 alter vt0 dc=0
+alter vdd_held dc=0
+alter vdd_gain dc={vdd}
 dc vgain 0.45 0.55 0.0025
 let go = -deriv(i(vgain))
 meas dc gout8 find go at=0.5

@@ -111,6 +111,8 @@ The fix is in the circuit. Each decide node, each side of the SR latch and each 
 
 **The extracted core costs a quarter more CPU.** A tau run at code 8 took 34.4 s with the extracted core against 27.4 s with the schematic (tt). Dropping the 1,148 coupling capacitors under 1 fF saved nothing; the added time points and the drawn devices' own diffusions account for it. The kit's MIM units extract with 55 fF each between their plates besides the device, 219 fF of the 409 fF of wiring on va, which lengthens tau by about 4% at every code.
 
+**The mismatch and reference runs spent CPU on figures that nothing read.** The comparator bench ran its whole deck, 562 us of ramps, the delay runs and the disabled run, for each of the 30 mismatch samples, though only the high comparator's threshold has a row. The threshold bench now runs that ramp alone, 18 s a sample against 33 s, with the same figures (-6.3 to 7.9 mV at tt, signoff sim), and the comparator bench keeps the rest for make crossings. The decision bench's reference runs set a breakpoint every 50 ps, and after each breakpoint ngspice restarts the step at a tenth of the gap and doubles it, so the reference took steps of 11 ps on average and 27 ps at most, 41.8 s a run. A 90 ps grid gives steps of 20 ps on average and 48 ps at most in 20.5 s, and the decision bench at tt still reads 0 on its three rows (signoff sim). The offset bench holds the clock and strobes off, so no decision rests on its step, and a step limit of 0.25 us against 0.1 us moved vos by 0.06 uV at seed 1 and 0.007 uV at seed 18 (tt, 70 C, by hand) in 55% of the time. The ota bench's DC sweeps go through gmin stepping at most points, and each of its three OTA instances now has its own supply, turned off in the sweeps that do not read it: 92 s against 143 s at tt with the same figures.
+
 ## Controller
 
 **The controller drew 1.6 uW.** Every one of its 91 flops was clocked at 400 kHz. Registers that change a few times a frame now run on latch-based gated clocks, and the controller draws 0.37 uW at tt (OpenSTA on the Yosys netlist, with the activity of one conversion frame).
