@@ -56,7 +56,7 @@ Every run ended with figures, and every block kept working at every crossing: th
 
 ### Comparator
 
-The comparator rows are from the comparator of commit c3ad182, with the gated NAND output latch and the StrongARM's tail through a 4 um limit. Only the comparator bench was rerun for them, as `signoff sim -j 1 --samples 0 sweeps/crossings.toml comparator --corner CROSSING`. At ss_1v62_0c the bench's 1 mV decisions left no output edge within its 75 ns stand-in strobe, so cmp_1mv_ok and the delays were not measured there; the case is listed. The converter's own one-shot gives 86 ns at ss_cold, where the decision bench decides every case (signoff sim).
+The comparator rows are from the comparator of commit c3ad182, with the gated NAND output latch and the StrongARM's tail through a 4 um limit. Only the comparator bench was rerun for them, as `signoff sim -j 1 --samples 0 sweeps/crossings.toml comparator --corner CROSSING`. At ss_1v62_0c the bench's 1 mV decisions, each in a 50 ns stand-in strobe (the shortest width that strobe_width allows), left no output edge, so cmp_1mv_ok and the delays were not measured there. The same deck rerun by hand with the stand-in widened shows why: the StrongARM's decide nodes reached only 0.58 and 0.38 V within 50 ns, the six decisions at 1 mV (and 10 mV) came out right with 72 ns, and with 64 ns the two decisions that had to reverse the output latch were still missing. The converter's own one-shot gives 72.8 ns at that crossing (strobe bench, make crossings), so a 1 mV decision there fits in its strobe with under 9 ns to spare, and one that does not fit leaves the previous output and delays the count by one clock. The case is listed. The one-shot gives 86 ns at ss_cold, where the decision bench decides every case (signoff sim).
 
 | Figure | Row | Limit | ss_1v62_0c | ff_1v62_70c | ss_1v62_70c | ff_1v98_0c | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|
