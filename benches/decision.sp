@@ -26,7 +26,7 @@ xenb enable_request 0 0 vdd vdd enable_b sky130_fd_sc_hd__inv_1
 xen enable_b 0 0 vdd vdd enable sky130_fd_sc_hd__inv_1
 xstrobe vdd 0 clk_buf enable enable strobe eritau_strobe
 
-xbias vdd 0 vbp eritau_bias
+xbias vdd 0 vbp vbp_comparator eritau_bias
 xladder vref 0 enable enable_b cm vthp vthn tap16 tap128 eritau_ladder
 cwvthp vthp 0 20f
 cwvthn vthn 0 20f
@@ -43,8 +43,8 @@ vlow low_src low_in pwl(0 {delta - shift} 1.6u {delta - shift} 1.61u {delta - sh
 rlow low_in va_low 100k
 xcalow va_low 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-xhigh vdd 0 vbp enable enable_b va_high vthp strobe hi_p hi_n eritau_comparator
-xlow vdd 0 vbp enable enable_b vthn va_low strobe lo_p lo_n eritau_comparator
+xhigh vdd 0 vbp_comparator enable enable_b va_high vthp strobe hi_p hi_n eritau_comparator
+xlow vdd 0 vbp_comparator enable enable_b vthn va_low strobe lo_p lo_n eritau_comparator
 xbhi hi_p 0 0 vdd vdd cmp_hi sky130_fd_sc_hd__buf_1
 xblo lo_p 0 0 vdd vdd cmp_lo sky130_fd_sc_hd__buf_1
 xloadhi cmp_hi 0 0 vdd vdd load_hi sky130_fd_sc_hd__inv_1

@@ -4,7 +4,7 @@ eritau auto-zero loop: sign and phase margin, broken at the auxiliary input
 .include ../cells/eritau_tg.spice
 
 vdd vdd 0 {vdd}
-xbias vdd 0 vbp eritau_bias
+xbias vdd 0 vbp vbp_comparator eritau_bias
 vcm cm 0 0.5
 von on 0 {vdd}
 voff off 0 0

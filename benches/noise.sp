@@ -4,7 +4,7 @@ eritau noise: ota output current noise in its amplification bias, and the ladder
 .include ../cells/eritau_ladder.spice
 
 vdd vdd 0 {vdd}
-xbias vdd 0 vbp eritau_bias
+xbias vdd 0 vbp vbp_comparator eritau_bias
 vcm cm 0 0.5
 vin inp 0 dc 0.5 ac 1
 vt3 trim3 0 {vdd}

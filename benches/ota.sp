@@ -3,7 +3,7 @@ eritau ota: main-input gm over +-100 mV, trim range, gain and raw offset
 .include ../cells/eritau_bias.spice
 
 vdd vdd 0 {vdd}
-xbias vdd 0 vbp eritau_bias
+xbias vdd 0 vbp vbp_comparator eritau_bias
 
 vcm cm 0 0.5
 vin in 0 0.5

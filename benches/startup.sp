@@ -7,19 +7,23 @@ eritau bias start-up from a supply ramp
 vsupply supply 0 pwl(0 0 {ramp} {vdd})
 rsupply supply vdd 100 $ regulator output
 
-xbias vdd 0 vbp eritau_bias
+xbias vdd 0 vbp vbp_comparator eritau_bias
 
-* unit copies of vbp, one measured and 29 more as in the ota and comparators
+* unit copies of vbp, one measured and 29 more as in the ota
 xunit measured vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 vmeasured measured 0 0.6
 xothers others vbp vdd vdd sky130_fd_pr__pfet_01v8 w=29 l=4 nf=29 ad=8.41 as=8.41 pd=74.82 ps=74.82 $ 29 unit fingers
 vothers others 0 0.6
 
+* the two comparators' tail units on their own line
+xcomparators comparators vbp_comparator vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48 $ six unit fingers
+vcomparators comparators 0 0.6
+
 .options abstol=1e-15
 .tran 0.1u {stop} uic
 
 .control
-save v(vdd) i(vsupply) i(vmeasured) i(vothers) @m.xbias.xpdiode.msky130_fd_pr__pfet_01v8[id] @m.xbias.xnwide.msky130_fd_pr__nfet_01v8[id]
+save v(vdd) v(vbp) v(vbp_comparator) v(xbias.settle) i(vsupply) i(vmeasured) i(vothers) i(vcomparators) @m.xbias.xpdiode.msky130_fd_pr__pfet_01v8[id] @m.xbias.xnwide.msky130_fd_pr__nfet_01v8[id]
 run
 
 * supply at 90%
@@ -54,7 +58,7 @@ let nwide = @m.xbias.xnwide.msky130_fd_pr__nfet_01v8[id]
 let startup_leak_na = 1e9 * (abs(pdiode[last]) - abs(nwide[last]))
 
 * supply current of the bias alone
-let drawn = -i(vsupply) - i(vmeasured) - i(vothers)
+let drawn = -i(vsupply) - i(vmeasured) - i(vothers) - i(vcomparators)
 let bias_na = 1e9 * drawn[last]
 
 print start_us unit_na startup_leak_na bias_na

@@ -2,7 +2,7 @@
 + strobe_en strobe_both trim3 trim2 trim1 trim0 cmp_hi cmp_lo
 
 * references
-xbias vdd vss vbp eritau_bias
+xbias vdd vss vbp vbp_comparator eritau_bias
 xladder vref vss ladder_on ladder_off cm vthp vthn tap16 tap128 eritau_ladder
 
 * switch drivers: each phase makes its own en and enb from the controller's level
@@ -34,8 +34,8 @@ xcore vdd vss vin tap16 tap128 cm va vbp trim3 trim2 trim1 trim0
 * buf_1 on the clock and on each decision, as each drives one gate or the controller's input
 xclk clk vss vss vdd vdd clk_buf sky130_fd_sc_hd__buf_1
 xstrobe vdd vss clk_buf strobe_en strobe_both strobe eritau_strobe
-xcmphi vdd vss vbp ladder_on ladder_off va vthp strobe hi_p hi_n eritau_comparator
-xcmplo vdd vss vbp ladder_on ladder_off vthn va strobe lo_p lo_n eritau_comparator
+xcmphi vdd vss vbp_comparator ladder_on ladder_off va vthp strobe hi_p hi_n eritau_comparator
+xcmplo vdd vss vbp_comparator ladder_on ladder_off vthn va strobe lo_p lo_n eritau_comparator
 xbhi hi_p vss vss vdd vdd cmp_hi sky130_fd_sc_hd__buf_1
 xblo lo_p vss vss vdd vdd cmp_lo sky130_fd_sc_hd__buf_1
 
@@ -46,4 +46,5 @@ cwvthn vthn vss 20f
 cwtap16 tap16 vss 20f
 cwtap128 tap128 vss 20f
 cwvbp vbp vss 20f
+cwvbpcomparator vbp_comparator vss 20f
 .ends

@@ -1,4 +1,4 @@
-.subckt eritau_bias vdd vss vbp
+.subckt eritau_bias vdd vss vbp vbp_comparator
 
 * core mirror
 xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 nf=5 ad=1.45 as=1.45 pd=12.9 ps=12.9 $ five unit fingers, 45 nA
@@ -20,12 +20,53 @@ xr7 r6 r7 vss sky130_fd_pr__res_high_po w=0.35 l=187 $ same segment
 xr8 r7 vss vss sky130_fd_pr__res_high_po w=0.35 l=187 $ same segment
 
 * output branch
-xnout vbp nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ four fingers of xndiode, 40 nA
-xvbp1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 nA each
-xvbp2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 nA each
-xvbp3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 nA each
-xvbp4 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 nA each
-xcvbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, trim kicks settle in about 10 us
+* the comparators take the diode's node directly, so that their enable and strobe kicks stay off the ota's line
+xnout vbp_comparator nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ four fingers of xndiode, 40 nA
+xvbp1 vbp_comparator vbp_comparator vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 nA each
+xvbp2 vbp_comparator vbp_comparator vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 nA each
+xvbp3 vbp_comparator vbp_comparator vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 nA each
+xvbp4 vbp_comparator vbp_comparator vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 nA each
+xcvbp vbp_comparator vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, comparator enable kicks settle in a few us
+
+* start-up of the ota's line
+* after a supply ramp vbp sits near vdd on its 6 pF, far from the 40 nA output branch's reach.
+* while fresh is high a boost sinks eight times that from vbp_comparator, and until settle and hold have moved
+* the bypass joins vbp to it. every timer and the boost are mirrors of the core, so nothing moves if the core fails to start.
+xboost boost nbias vss vss sky130_fd_pr__nfet_01v8 w=64 l=2 nf=32 ad=18.56 as=18.56 pd=146.56 ps=146.56 $ 32 fingers of xndiode, 320 nA
+xboostswitch vbp_comparator fresh boost vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes 320 nA at ss_cold
+xcfresh fresh vdd sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, follows vdd at power-up
+xfresh fresh nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger of xndiode, fresh falls in about 35 us
+xbypass vbp_comparator settle vbp vbp_comparator sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ well with the chain
+xtimer settle pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger of xpdiode, 9 nA
+xctimer1 settle vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF unit
+xctimer2 settle vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF unit
+xbypassn vbp_comparator hold vbp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, conducts at ss_cold, where vbp_comparator leaves the pmos bypass little drive
+xchold hold vdd sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, follows vdd at power-up
+xhold hold nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about a fortieth of a finger, hold falls past vbp_comparator plus vt in 100 to 250 us
+
+* low-pass to the ota's vbp
+* a pmos chain in triode with its gate at vss; no dc current flows in it, so the tails see the diode's voltage.
+* its well sits on vbp_comparator, so no junction on vbp is reverse-biased and nothing leaks across the chain.
+xfilter1 vbp_comparator vss chain1 vbp_comparator sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, so that it conducts with the 0.68 V gate drive at ss_cold
+xfilter2 chain1 vss chain2 vbp_comparator sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same segment
+xfilter3 chain2 vss chain3 vbp_comparator sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same segment
+xfilter4 chain3 vss chain4 vbp_comparator sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same segment
+xfilter5 chain4 vss chain5 vbp_comparator sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same segment
+xfilter6 chain5 vss chain6 vbp_comparator sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same segment
+xfilter7 chain6 vss chain7 vbp_comparator sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same segment
+xfilter8 chain7 vss chain8 vbp_comparator sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same segment
+xfilter9 chain8 vss chain9 vbp_comparator sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same segment
+xfilter10 chain9 vss chain10 vbp_comparator sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same segment
+xfilter11 chain10 vss chain11 vbp_comparator sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same segment
+xfilter12 chain11 vss chain12 vbp_comparator sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same segment
+xfilter13 chain12 vss chain13 vbp_comparator sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same segment
+xfilter14 chain13 vss vbp vbp_comparator sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same segment
+xcfilter1 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF unit
+xcfilter2 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF unit
+xcfilter3 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF unit
+xcfilter4 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF unit
+xcfilter5 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF unit
+xcfilter6 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF unit
 cwirevbp vbp vss 50f $ wire load estimate, ota and comparators
 
 * start-up

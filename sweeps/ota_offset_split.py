@@ -59,7 +59,7 @@ BENCH = """\
 .include cells.spice
 
 vdd vdd 0 {vdd}
-xbias vdd 0 vbp eritau_bias
+xbias vdd 0 vbp vbp_comparator eritau_bias
 vcm cm 0 0.5
 vin inp 0 0.5
 vaux azn 0 0.5
