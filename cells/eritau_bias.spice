@@ -20,7 +20,7 @@ xr7 r6 r7 vss sky130_fd_pr__res_high_po w=0.35 l=187 $ same segment
 xr8 r7 vss vss sky130_fd_pr__res_high_po w=0.35 l=187 $ same segment
 
 * output branch
-* the comparators take the diode's node directly, so that their enable and strobe kicks stay off the ota's line
+* the comparators take the diode's node itself, so their enable and strobe kicks stay off the ota's line
 xnout vbp_comparator nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ four fingers of xndiode, 40 nA
 xvbp1 vbp_comparator vbp_comparator vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 nA each
 xvbp2 vbp_comparator vbp_comparator vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 10 nA each
@@ -29,25 +29,25 @@ xvbp4 vbp_comparator vbp_comparator vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0
 xcvbp vbp_comparator vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, comparator enable kicks settle in a few us
 
 * start-up of the ota's line
-* after a supply ramp vbp sits near vdd on its 6 pF, far from the 40 nA output branch's reach.
-* while fresh is high a boost sinks eight times that from vbp_comparator, and until settle and hold have moved
-* the bypass joins vbp to it. every timer and the boost are mirrors of the core, so nothing moves if the core fails to start.
+* after a supply ramp the filter's 6 pF holds vbp near vdd, further than the 40 nA branch can pull it in 100 us.
+* so a boost of eight times that current runs while fresh is high, and the bypass joins vbp to the diode until
+* settle has risen and hold has fallen. the boost and the timers mirror the core, so they stay off if the core fails to start.
 xboost boost nbias vss vss sky130_fd_pr__nfet_01v8 w=64 l=2 nf=32 ad=18.56 as=18.56 pd=146.56 ps=146.56 $ 32 fingers of xndiode, 320 nA
 xboostswitch vbp_comparator fresh boost vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes 320 nA at ss_cold
 xcfresh fresh vdd sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, follows vdd at power-up
-xfresh fresh nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger of xndiode, fresh falls in about 35 us
-xbypass vbp_comparator settle vbp vbp_comparator sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ well with the chain
+xfresh fresh nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger of xndiode, ends the boost 30 to 50 us after the core starts
+xbypass vbp_comparator settle vbp vbp_comparator sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ in the chain's well
 xtimer settle pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger of xpdiode, 9 nA
-xctimer1 settle vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF unit
+xctimer1 settle vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF unit, xbypass opens about 100 us after the core starts
 xctimer2 settle vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF unit
-xbypassn vbp_comparator hold vbp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, conducts at ss_cold, where vbp_comparator leaves the pmos bypass little drive
+xbypassn vbp_comparator hold vbp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, conducts at ss_cold, where 0.68 V leaves xbypass little drive
 xchold hold vdd sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, follows vdd at power-up
-xhold hold nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about a fortieth of a finger, hold falls past vbp_comparator plus vt in 100 to 250 us
+xhold hold nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a fortieth of a finger, xbypassn opens 130 to 260 us after the core starts
 
-* low-pass to the ota's vbp
-* a pmos chain in triode with its gate at vss; no dc current flows in it, so the tails see the diode's voltage.
-* its well sits on vbp_comparator, so no junction on vbp is reverse-biased and nothing leaks across the chain.
-xfilter1 vbp_comparator vss chain1 vbp_comparator sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, so that it conducts with the 0.68 V gate drive at ss_cold
+* low-pass to the ota's vbp, corner at 1.8 kHz at ff_hot, 1 kHz at tt and 130 Hz at ss_cold
+* the chain's well sits on vbp_comparator, so no junction on vbp is reverse-biased and the chain carries only picoamps.
+* the tails then sit within 0.15% of the diode's current at every corner up to 100 C.
+xfilter1 vbp_comparator vss chain1 vbp_comparator sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, in triode with 0.68 V of gate drive at ss_cold
 xfilter2 chain1 vss chain2 vbp_comparator sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same segment
 xfilter3 chain2 vss chain3 vbp_comparator sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same segment
 xfilter4 chain3 vss chain4 vbp_comparator sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same segment
