@@ -67,7 +67,7 @@ xcfilter3 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF unit
 xcfilter4 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF unit
 xcfilter5 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF unit
 xcfilter6 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF unit
-cwirevbp vbp vss 50f $ wire load estimate, ota and comparators
+cwirevbp vbp vss 50f $ wire load estimate, ota line
 
 * start-up
 * release follows vdd through xcrelease at power-up, so xstart pulls the core gates down until

@@ -103,6 +103,8 @@ The fix is in the circuit. Each decide node, each side of the SR latch and each 
 
 **The standby bench read -1 mV twice.** Its +1 mV was set 50 us into the frame before the first conversion, and that frame only auto-zeroes. Each value is now set 50 us into its own frame, before its sample phase.
 
+**The bias's noise reached the OTA's output through vbp.** The tails take their gates from the bias's diode, and its noise is common to both sides, but one side passes the return mirror's 37 kHz pole and the other does not, so it gave 1.75 to 2.2 of xi (noise bench, 70 C). The OTA's vbp now comes from the diode through a low-pass of 14 lvt pMOS in triode (w 0.42, l 20, gates on vss, well on the diode's node so that no junction on vbp is reverse-biased) into 6 pF of MIM to vdd, with its corner at 1.8 kHz at ff_hot, 1 kHz at tt and 130 Hz at ss_cold. The comparators keep the diode's own line, so their enable and strobe kicks stay off the OTA's. The bias share of xi fell to 0.02 to 0.09, and the noise to 111.1, 107.8 and 114.6 uV at tt, ss_cold and ff_hot (noise bench, signoff sim), with the tail current within 0.15% of the diode's at every corner up to 100 C. The first version failed the start-up row: after the supply ramp the 6 pF held vbp near vdd, and the 40 nA branch took 142 and 216 us to pull it down at tt and ss_cold. A boost of 320 nA while a 0.3 pF timer discharges, a pMOS bypass until a second timer charges, and an lvt nMOS bypass that opens 130 to 260 us after the core starts (a plain nMOS left vbp 460 uV off at ss_cold) bring the start to 39.3, 46.2 and 30.0 us (startup bench, signoff sim). The timers mirror the core, so they stay off when the core does not start, and the planted start-up fault still reads 291 us.
+
 ## Layout
 
 **The drawn core added 300 uV of offset.** With the extracted core the offset bench read 346 uV where the schematic core reads 37 uV (tt, 70 C, no mismatch, by hand). Deleting groups of coupling capacitors from the extraction showed the phase lines at fault, and among them smp and smpb (374 uV with only their couplings kept, 130 uV with only their couplings to vsel). smp and the select switch open on the same edge, so vsel floats while the sample switch turns off, and the skewed smp and smpb edges kick it through about 3.5 fF each.
