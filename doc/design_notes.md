@@ -87,7 +87,7 @@ The fix is in the circuit. Each decide node, each side of the SR latch and each 
 
 **The strobe width left 50 to 100 ns where the passives go against the transistors.** make crossings read 47.6 ns at ss with res and cap low and 105.8 ns at ff with res and cap high. The sense inverter's threshold had been set to cancel the RC spread when process and passives move together, so the two spreads added when they moved apart, and the MIM ramp's time to half of vdd spread from 22.6 to 43.7 ns between those two crossings (by hand). The width is now a rising ramp followed by a falling ramp, each sensed by the same kind of starved inverter, so a threshold shift lengthens one and shortens the other, and both ramps are timed by gate oxide, which does not follow the MIM corner. The width reads 57.2 to 85.7 ns over the three corners and the six crossings (strobe bench, signoff sim), and the one-shot draws 123 nA while strobing at tt against 88 nA before.
 
-**The one-shot fires a short strobe at every falling clock edge at the converter benches' step.** Its rising-edge request is an and gate of the clock and a flag, and the flag is cleared by the inverted clock. At the converter benches' step the flag cleared before the and gate saw the clock fall, so two conversion frames at tt carried 146 strobes where 73 were due, the extra ones 1 to 1.4 ns long (by hand, function bench settings, with the single-ramp one-shot; the two-ramp one-shot keeps the same requests and was not run for this). Each such strobe starts the StrongARM (decide_n reached 0.73 V) and resets it again. The strobe bench, with 1 ns steps, shows none, so the race is the time step's. Requests from two kit flops with asynchronous reset, cleared when the falling ramp trips, removed the short strobes and took 14% off a conversion frame's CPU time (by hand), but with the limited StrongARM below the decision bench then read 2 of 48 decisions that differed from a 50 ps step and 8 far outputs at tt, and a convert run at ff_hot stopped on an output that was no decision (signoff sim). The flag version is kept, with which the decision bench reads 0 on every row at the three corners (CI of 7499650), and the short strobes are listed.
+**The one-shot fires a short strobe at every falling clock edge at the converter benches' step.** Its rising-edge request is an and gate of the clock and a flag, and the flag is cleared by the inverted clock. At the converter benches' step the flag cleared before the and gate saw the clock fall, so two conversion frames at tt carried 146 strobes where 73 were due, the extra ones 1 to 1.4 ns long (by hand, function bench settings, with the single-ramp one-shot; the two-ramp one-shot keeps the same requests and was not run for this). Each such strobe starts the StrongARM (decide_n reached 0.73 V) and resets it again. The strobe bench, with 1 ns steps, shows none, so the race is the time step's. Requests from two kit flops with asynchronous reset, cleared when the falling ramp trips, removed the short strobes and took 14% off a conversion frame's CPU time (by hand), but with the limited StrongARM below the decision bench then read 2 of 48 decisions that differed from a 50 ps step and 8 far outputs at tt, and a convert run at ff_hot stopped on an output that was no decision (signoff sim). The flag version is kept, with which the decision bench reads 0 on every row at the three corners (CI of 7499650), and the short strobes are listed. A second look with 10 ps steps found no race in the circuit: the one-shot's gates see the clock after the analog block's buffer, and at a falling edge the and gate sees the clock fall 130 ps before the flag's clear reaches it (tt, by hand). At the converter benches' step the NOR flag latch instead flips by itself in the one step in which the pad's clock ramp crosses about 1.14 V (1.25 V at ff_hot), 1.3 ns before the buffered clock falls, with both its inputs low: Newton settles the bistable on its other side, since its nodes hold little charge. 35 fF of MIM on both flags and a gated NOR latch for the enable in place of the kit latch removed the short strobes at tt (96 strobes where 96 were due in two conversion frames, 5.7% fewer time points), but at ff_hot the flag still flipped from 1.98 to 0.38 V in one step and 96 short strobes remained, and the current while strobing rose by 21%, so that version was not kept either (by hand and signoff sim of the strobe, decision and convert benches). The same study found why the flop requests had failed: the comparator decided right during the strobe, but the strobe's end fell in one 2.8 ns step in which the StrongARM reset and the SR latch's hold flipped back. The flag version also takes its strobe end in steps of 2.6 to 3.1 ns and passes the decision bench by where its steps fall.
 
 ## Bias and ladder
 
