@@ -242,7 +242,7 @@ proc aligned {rows} {
     foreach row $rows {
         set at 0.0
         set placed {}
-        foreach spec $row w $widths {
+        foreach spec $row w [lrange $widths 0 [expr {[llength $row] - 1}]] {
             dict set spec x [expr {$at + $w / 2.0}]
             set at [expr {$at + $w + $gap}]
             lappend placed $spec
@@ -269,16 +269,26 @@ set steer {}
 foreach bit {3 2 1 0} {
     lappend steer xota.xib${bit}n xota.xsp${bit}l xota.xsp${bit}d xota.xsn${bit}l xota.xsn${bit}d
 }
-foreach slice {a3 a2} {
+foreach slice {a3 a2 a1 a0} {
     lappend steer xota.xs${slice}pl xota.xs${slice}pd xota.xs${slice}nl xota.xs${slice}nd
 }
 set steering {}
 foreach name $steer {lappend steering [piece [list $name]]}
 
-# nmos loads over their mirrors, left side over right side
+# nmos loads over their mirrors, left side over right side: a piece for each load segment, since
+# fingered segments share diffusion in pairs only, and the mirror's short top segment on its own
+proc segments {prefix} {
+    set pieces {}
+    foreach name [stack $prefix] {lappend pieces [piece [list $name]]}
+    return $pieces
+}
+proc top_and_rest {prefix} {
+    set names [stack $prefix]
+    return [list [piece [lrange $names 0 0]] [piece [lrange $names 1 end]]]
+}
 lassign [aligned [list \
-    [list [piece [stack xota.xnld]] [piece [stack xota.xnlm]]] \
-    [list [piece [stack xota.xnrd]] [piece [stack xota.xnrm]]]]] first second
+    [concat [segments xota.xnld] [top_and_rest xota.xnlm]] \
+    [concat [segments xota.xnrd] [top_and_rest xota.xnrm]]]] first second
 row loads_left n $first
 row loads_right n $second
 
@@ -332,9 +342,14 @@ set output [sequential $output]
 set output [shifted $output [expr {$out_x - [contact_of [lindex $output 0] out]}]]
 set replica [lindex $specs end]
 if {[contact_x [lindex $output 0] 0] < [contact_x $replica [dict get $replica nf]] + $gap} {
-    error "xota.xpco does not fit over xota.xncr"
+    # the cascode and its replica go to the right of the inverters where they do not fit on the left
+    set last [lindex $output end]
+    set specs [shifted $specs [expr {[contact_x $last [dict get $last nf]] + $gap - [contact_x [lindex $specs 0] 0]}]]
+    set specs [concat $output $specs]
+} else {
+    set specs [concat $specs $output]
 }
-row cascode p [concat $specs $output]
+row cascode p $specs
 
 # return mirror as a cross-coupled quad
 lassign [halves [stack xota.xpmd]] mirror_a mirror_b
@@ -351,8 +366,8 @@ set auxiliary [stack xota.xqta]
 set bias [stack xota.xqcn]
 set q [expr {2 * ([llength $main] / 8)}]
 set even [expr {2 * ([llength $bias] / 2)}]
-row tail_1 p [sequential [list [piece [concat \
-    [lrange $main 0 [expr {$q - 1}]] $auxiliary [lrange $main $q [expr {2 * $q - 1}]]]]]]
+row tail_1 p [sequential [list [piece [lrange $main 0 [expr {$q - 1}]]] [piece $auxiliary] \
+    [piece [lrange $main $q [expr {2 * $q - 1}]]]]]
 row tail_2 p [sequential [list [piece [concat \
     [lrange $main [expr {2 * $q}] [expr {3 * $q - 1}]] [lrange $bias 0 [expr {$even - 1}]] \
     [lrange $main [expr {3 * $q}] end] [lrange $bias $even end]]]]]
@@ -365,12 +380,13 @@ proc pair_rows {name slices} {
     set plus_second {}
     foreach slice $slices {
         lassign $slice plus minus
+        # a slice of one segment sits in the first two rows only
         lassign [halves [stack $plus]] a b
         lappend plus_first [piece $a]
-        lappend plus_second [piece $b]
+        if {$b ne {}} {lappend plus_second [piece $b]}
         lassign [halves [stack $minus]] a b
         lappend minus_first [piece $a]
-        lappend minus_second [piece $b]
+        if {$b ne {}} {lappend minus_second [piece $b]}
     }
     set like [lindex [stack [lindex $slices 0 0]] 0]
     set well [lindex [nets $like] 3]
@@ -384,7 +400,8 @@ proc pair_rows {name slices} {
         incr i
     }
 }
-pair_rows auxiliary {{xota.xpa0p xota.xpa0n} {xota.xpa3p xota.xpa3n} {xota.xpa2p xota.xpa2n}}
+pair_rows auxiliary {{xota.xpa2p xota.xpa2n} {xota.xpa1p xota.xpa1n} {xota.xpa0p xota.xpa0n}
+    {xota.xpabp xota.xpabn} {xota.xpa3p xota.xpa3n}}
 pair_rows main {{xota.xppb xota.xpnb} {xota.xpp3 xota.xpn3} {xota.xpp2 xota.xpn2}
     {xota.xpp1 xota.xpn1} {xota.xpp0 xota.xpn0}}
 

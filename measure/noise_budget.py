@@ -25,7 +25,7 @@ SPLIT_TOLERANCE = 1e-3
 # device groups by instance path, the ota's own instances under xdut
 GROUPS = {
     "main_pair": [r"xdut\.xp[pn][b0-3]\d+"],
-    "aux_pair": [r"xdut\.xpa[023][pn]\d+"],
+    "aux_pair": [r"xdut\.xpa[b0-3][pn]\d+"],
     "load_n": [r"xdut\.xn[lr]d\d+"],
     "mirror_n": [r"xdut\.xn[lr]m\d+"],
     "cascode_n": [r"xdut\.xnc[lr]"],
