@@ -1,11 +1,11 @@
 .subckt eritau_ota vdd vss inp inn azp azn out vbp trim3 trim2 trim1 trim0
 
 * main pair: a base slice and four binary slices on one tail at one current density, so Gm is
-* linear in the code; an unused slice stays on and its drains go to the dump, which keeps the gate
-* capacitance on inp the same at every code
-* unit w=0.42 l=160.6 at 10 nA a side; 160.6 um keeps the shared tail in saturation at ss_cold
-* the slices on at code 8 (base, trim3) at w=0.84 and twice the length for four times the area; the
-* others in 20.075 um segments, below the models' 20.2 um limit
+* linear in the code; a slice whose bit is 0 stays on with its drains on the dump, so the gate
+* capacitance on inp does not move with the code
+* unit w=0.42 l=160.6 at 10 nA a side, the longest that keeps the shared tail in saturation at
+* ss_cold; the slices on at code 8 at w=0.84 and twice the length, four times the area for the
+* offset, and the rest in 20.075 um segments, since the kit's models stop at l = 20.2 um
 * base, 6 units
 xppb0 dr inp ppb_1 tm sky130_fd_pr__pfet_01v8_lvt w=0.84 l=13.385 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xppb1 ppb_1 inp ppb_2 tm sky130_fd_pr__pfet_01v8_lvt w=0.84 l=13.385 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -52,8 +52,8 @@ xpn05 pn0_5 inn pn0_6 tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20.075 ad=0.1218 a
 xpn06 pn0_6 inn pn0_7 tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20.075 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpn07 pn0_7 inn tm tm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20.075 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* auxiliary pair: a copy of the main pair's slicing at unit w=0.42 l=94.5, steered by the same bits,
-* so Gm/gm_aux stays within a few percent over the codes at each corner
+* auxiliary pair sliced like the main pair on every bit, unit w=0.42 l=94.5, so that Gm/gm_aux holds
+* within 2% over the codes at tt; trim3 at l = 11.81, on the 5 nm grid
 * aux base
 xpabp0 dr azp ta ta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpabn0 dl azn ta ta sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -128,11 +128,11 @@ xqtm38 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps
 xqtm39 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqtm40 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqtm41 tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* auxiliary: l = 4.25 trims its 20 nA by about 6%, which centres Gm/gm_aux near 7.5
+* auxiliary: l = 4.25 takes about 6% off its 20 nA, which centres Gm/gm_aux on 7 to 8
 xqta0 ta vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqta1 ta vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* drain steering, minimum switches: load and dump sit within 0.1 V of each other
+* drain steering
 xib3p tb3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xib3n tb3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsp3l dp3 trim3 dr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -174,13 +174,13 @@ xsa0pd da0p tb0 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xsa0nl da0n trim0 dl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsa0nd da0n tb0 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* dump diodes, within 0.05 V of the loads at code 8
+* dump
 xndp10 dump dump vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xndp20 dump dump vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* nmos loads of four fingers against mirrors of one, B = 1/4, with a short top segment over 53 um
-* of triode segments: the top one holds the stack in saturation with 0.05 V to spare at ff_hot, and
-* the long bottom sets the current with twice the old area and less noise per current
+* nmos loads of four fingers against mirrors of one, B = 1/4; each stack is a short top segment
+* over 53 um of segments in triode, where the top one keeps the mirror's output resistance in the
+* 0.3 V beside the cascode and the long bottom cuts the noise per current and the offset
 xnld0 dl dl nld_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=2.5 nf=4 ad=0.4872 as=0.4872 pd=2.84 ps=2.84
 xnld1 nld_1 dl nld_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=17.75 nf=4 ad=0.4872 as=0.4872 pd=2.84 ps=2.84
 xnld2 nld_2 dl nld_3 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=17.75 nf=4 ad=0.4872 as=0.4872 pd=2.84 ps=2.84
@@ -198,12 +198,13 @@ xnrm1 nrm_1 dr nrm_2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=17.75 ad=0.1218 as
 xnrm2 nrm_2 dr nrm_3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=17.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnrm3 nrm_3 dr vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=17.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* nmos cascodes, short for a small output capacitance
+* cascodes at l = 4 and 2 for a small output capacitance; a long cascode near its triode edge adds
+* several fF of gate-drain capacitance
 xncl pg vcn nl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xncr out vcn nr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* pmos return mirror, l = 80 um, with its pole near 75 kHz so that the tails' common-mode noise
-* cancels at the output over the growth's band
+* pmos return mirror at l = 80 um: its pole near 75 kHz cancels the tails' common-mode noise over
+* the growth's band, where 120 um let the bias noise through below 37 kHz
 xpmd0 pa pg pmd_1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpmd1 pmd_1 pg pmd_2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpmd2 pmd_2 pg pmd_3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
