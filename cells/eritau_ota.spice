@@ -181,19 +181,20 @@ xndp20 dump dump vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.
 * nmos loads of four fingers against mirrors of one, B = 1/4; each stack is a short top segment
 * over 53 um of segments in triode, where the top one keeps the mirror's output resistance in the
 * 0.3 V beside the cascode and the long bottom cuts the noise per current and the offset
-xnld0 dl dl nld_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=2.5 nf=4 ad=0.4872 as=0.4872 pd=2.84 ps=2.84
+* top segments at w=0.84 l=5: the load's top sets the mirror's gate, so its mismatch counts in full
+xnld0 dl dl nld_1 vss sky130_fd_pr__nfet_01v8_lvt w=3.36 l=5 nf=4 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xnld1 nld_1 dl nld_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=17.75 nf=4 ad=0.4872 as=0.4872 pd=2.84 ps=2.84
 xnld2 nld_2 dl nld_3 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=17.75 nf=4 ad=0.4872 as=0.4872 pd=2.84 ps=2.84
 xnld3 nld_3 dl vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=17.75 nf=4 ad=0.4872 as=0.4872 pd=2.84 ps=2.84
-xnrd0 dr dr nrd_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=2.5 nf=4 ad=0.4872 as=0.4872 pd=2.84 ps=2.84
+xnrd0 dr dr nrd_1 vss sky130_fd_pr__nfet_01v8_lvt w=3.36 l=5 nf=4 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xnrd1 nrd_1 dr nrd_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=17.75 nf=4 ad=0.4872 as=0.4872 pd=2.84 ps=2.84
 xnrd2 nrd_2 dr nrd_3 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=17.75 nf=4 ad=0.4872 as=0.4872 pd=2.84 ps=2.84
 xnrd3 nrd_3 dr vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=17.75 nf=4 ad=0.4872 as=0.4872 pd=2.84 ps=2.84
-xnlm0 nl dl nlm_1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnlm0 nl dl nlm_1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnlm1 nlm_1 dl nlm_2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=17.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnlm2 nlm_2 dl nlm_3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=17.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnlm3 nlm_3 dl vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=17.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnrm0 nr dr nrm_1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnrm0 nr dr nrm_1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnrm1 nrm_1 dr nrm_2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=17.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnrm2 nrm_2 dr nrm_3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=17.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnrm3 nrm_3 dr vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=17.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
