@@ -275,22 +275,26 @@ foreach slice {a3 a2 a1 a0} {
 set steering {}
 foreach name $steer {lappend steering [piece [list $name]]}
 
-# nmos loads over their mirrors, left side over right side: a piece for each load segment, since
-# fingered segments share diffusion in pairs only, and the mirror's short top segment on its own
-proc segments {prefix} {
-    set pieces {}
-    foreach name [stack $prefix] {lappend pieces [piece [list $name]]}
-    return $pieces
+# nmos loads and mirrors in rows left, right, right, left: a piece for each load segment, since
+# fingered segments share diffusion in pairs only, the upper half of each load with its mirror
+proc load_halves {load mirror} {
+    set names [stack $load]
+    set cut [expr {[llength $names] / 2}]
+    set upper {}
+    foreach name [lrange $names 0 [expr {$cut - 1}]] {lappend upper [piece [list $name]]}
+    set lower {}
+    foreach name [lrange $names $cut end] {lappend lower [piece [list $name]]}
+    set names [stack $mirror]
+    lappend upper [piece [lrange $names 0 0]] [piece [lrange $names 1 end]]
+    return [list $upper $lower]
 }
-proc top_and_rest {prefix} {
-    set names [stack $prefix]
-    return [list [piece [lrange $names 0 0]] [piece [lrange $names 1 end]]]
-}
-lassign [aligned [list \
-    [concat [segments xota.xnld] [top_and_rest xota.xnlm]] \
-    [concat [segments xota.xnrd] [top_and_rest xota.xnrm]]]] first second
-row loads_left n $first
-row loads_right n $second
+lassign [load_halves xota.xnld xota.xnlm] left_upper left_lower
+lassign [load_halves xota.xnrd xota.xnrm] right_upper right_lower
+lassign [aligned [list $left_upper $right_upper $right_lower $left_lower]] first second third fourth
+row loads_1 n $first
+row loads_2 n $second
+row loads_3 n $third
+row loads_4 n $fourth
 
 # dump diodes, cascodes and the cascode bias replica
 lassign [aligned [list \
