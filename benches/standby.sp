@@ -2,9 +2,9 @@ eritau standby: +1 and -1 mV after a standby that left vaz 0.5 V off, then 0.12 
 .include ../cells/eritau_analog.spice
 .include controller.inc
 
-* the code that the start-up search chose at ff_hot with the drawn core (function bench, CI of the
-* drain-steered OTA), set through trim_ovr: a wrong code misreads +-1 mV by its tau error
-.param code = 5
+* the code that the start-up search chooses at ff_hot with the drawn core (convert bench, code 6 for the
+* OTA with the sliced auxiliary pair), set through trim_ovr: a wrong code misreads +-1 mV by its tau error
+.param code = 6
 
 vdd vdd 0 {vdd}
 vref vref_src 0 {vref}
