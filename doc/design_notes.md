@@ -24,6 +24,10 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **Noise rose to 122 uV.** The noise bench gives xi = 10.3 at tt and 70 C against 6.8 in the first cut: regeneration 99, auto-zero 62, sampling 31 and cm 16 uV. The shorter nMOS mirrors run at a higher gm/Id, the pair's lower gm/Id (for flatness) raises every term against it, and the auxiliary pair's higher share adds to the auto-zero term. The load pole is 251 kHz and the return mirror's 37 kHz, fitted to the OTA's Gm against frequency. A return mirror of l = 160 um, for a lower gm/Id, left its gate 0.39 V above ground at ss_cold, too little for the cascode beside it, and longer nMOS mirrors broke the output floor (above), so the row stays listed. The auto-zero term is set by tau_AZ alone, since it is xi kT/(Gm tau_AZ): with the auto-zero residual held to 1% a frame it cannot fall below about 50 uV, whatever C_AZ is.
 
+**The repeating-state offset read -480 uV and the noise 121 to 124 uV.** The raw offset of 5.39 mV sigma sat in the slices on at code 8 (3.66 mV) and the one-finger nMOS mirror outputs (4.05 mV), and the mirror outputs also gave 5.2 to 6.0 of xi (doc/offset_budget.md, doc/noise_estimate.md). Each nMOS load and mirror is now a saturated top segment of l = 5 um over three l = 17.75 um segments in triode, 53 um at w = 0.42, the mirror one finger with a top of w = 0.84 and the load four. The long triode bottom doubles the area and halves the noise per current, and the top keeps the output resistance in the 0.3 V beside the cascode. With these models more segments read quieter, not noisier: xi of the mirror outputs was 10.9 for one l = 20 device, 5.3 for four of 5 um and 3.1 for four of 17.75 um at the same W/L (noise bench by hand, tt, 70 C; the models use tnoimod=1). The slices on at code 8 are at w = 0.84 and twice their length. The auxiliary pair is sliced on all four bits, so Gm/gm_aux is 7.38 to 7.49 over the codes at tt and 27 C, 7.87 to 8.47 at ss_cold and 6.25 to 7.95 at ff_hot (OTA alone); the weak-inversion auxiliary pair against the moderate-inversion main pair spreads it by about 15% over the corners, wider than 7 to 8. The return mirror is 4 x 20 um, which moves its pole from 37 to 78 kHz at tt, and the nMOS cascodes are w = 4 l = 4, since a long cascode near its triode edge added several fF of gate-drain capacitance to the output (3.3 to 12.1 fF for w = 4 l = 8). C_out fell from 30.6 to 15.0 fF at 100 kHz, the output wiring to 6.4 fF, and the core is 54,415 um2 with the same 277 MOSFETs.
+
+Three attempts were run on the drawn core (signoff sim, tt and 70 C unless named). The first, with one-segment tops, cut the raw offset to 3.59 mV (slices on 1.35, nMOS 2.67, return mirror 2.02 mV over 20 seeds), the offset row to 107.0 uV (mean 30.8, sigma 25.4 uV, 35.7 uV + 0.90 uV per mV of vaz - cm with vaz - cm at 27.1 mV sigma) and the noise to 101.9, 98.8 and 104.8 uV at tt, ss_cold and ff_hot. The second put the nMOS tops at four times their area, since the load's top segment sets the mirror's gate (nMOS part 2.25 mV), and read 137.5 uV on another draw of the mismatch, one sample with vaz - cm at +99.8 mV reading 147 uV. The third kept those devices and rearranged the nMOS rows so that the core keeps its width, and reads 107.8 uV (mean 37.7, sigma 23.3 uV, vaz - cm -56 to +43 mV, r 0.19 to 0.28), which meets the row. Each layout change reorders the extracted devices and so draws another set of 30 samples. Bottoms of four 17.75 um segments gave xi of about 6.0 but 71 dB of gain at ff_hot and were not kept, and load fingers of w = 0.84 moved B by -15% at ss_cold. With the low-pass on vbp (Bias and ladder, below) the noise reads 97.8, 95.0 and 100.5 uV (xi 6.0, 5.7 and 6.3, of which the mirror outputs give 3.3 to 3.8 and the return mirror 1.2; noise bench, signoff sim). B of 0.15 was not tried: about -0.4 of xi for 0.35 to 0.5 uW more, and 28 more tail units.
+
 ## Benches
 
 **A whole-converter frame took 180 s of CPU.** With reltol of 1e-4 a 450 us run of the function deck took 30,878 time points (profile with rusage). reltol of 1e-3 halves the points, and the converter decks use it with gear integration. KLU took a further third off (808 against 1183 s for three frames at tt), and the transient decks use it, except the power deck: with KLU its operating point failed through gmin and source stepping, ngspice fell back to a transient operating point, and the run had not ended after 15 minutes of CPU, where it ends in about 3 minutes with the sparse solver. The offset bench checks its own tolerance: reltol of 1e-3 moved vos by 0.9 uV against 1e-4 at tt and 70 C without mismatch (30.2 against 29.3 uV), a thirtieth of its margin. Each converter bench was run once by hand with reltol at 5e-4 and the step limit at 0.05 us, on the same extracted netlist as a run at the benches' own settings. The function bench at tt chose code 8 again and read +1, -1, +80 and -80 mV as 70, -73, 4 and -4 against 71, -73, 4 and -4 (31 against 18 minutes of CPU). The standby bench at ff_hot read +1 and -1 mV as 74 and -77 against 74 and -75 (14 against 9 minutes). The convert bench at tt gave tau 38.742 us at code 8 both ways, and the eight conversions matched except +2 and -2 mV, which read 60 and 62 against 61 and 61, so conformity was 0.31 against 0.27 dB (30 against 19 minutes). These three ran on the first layout of the core. One offset sample (seed 1, tt, 70 C) read -125.6 against -131.0 uV for the repeating state, and the offset_after bench at tt, 70 C read a shift of 3.904 against 3.900 uV, while its offset itself moved from 62.4 to 69.2 uV. The offset bench's own check is above.

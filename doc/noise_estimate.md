@@ -138,3 +138,24 @@ Noise bench at 70 C, `signoff sim`, one run per corner with the constants above.
 | vn_sampling_uv | 30.8 | 30.8 | 30.8 |
 | vn_cm_uv | 16.5 | 15.7 | 17.3 |
 | vn_uv, against 80 | 120.8 | 120.3 | 123.8 |
+
+The table above is of the OTA of commit 9a4e878 with the bias feeding vbp straight from its diode. The present OTA, with long triode bottoms in the nMOS loads and mirrors, the faster return mirror and the auxiliary pair sliced on every bit, and the bias with its low-pass on vbp, reads as follows (noise bench, signoff sim of 246747d, 70 C). With the kit's models a stack of segments reads quieter than one device of the same W/L, not noisier: the mirror outputs gave xi of 10.9 as one l = 20 um device and 3.1 as four 17.75 um segments (by hand, tt, 70 C, design notes), and the models use tnoimod=1.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| xi | 5.98 | 5.69 | 6.33 |
+| xi_flicker | 0.343 | 0.323 | 0.398 |
+| xi_mirror_n | 3.51 | 3.31 | 3.76 |
+| xi_mirror_p | 1.17 | 1.15 | 1.19 |
+| xi_load_n | 0.863 | 0.805 | 0.923 |
+| xi_main_pair | 0.365 | 0.36 | 0.367 |
+| xi_bias | 0.0135 | 0.00439 | 0.0308 |
+| xi_aux_pair | 0.0504 | 0.048 | 0.0527 |
+| gm_ratio | 7.07 | 7.34 | 7.03 |
+| tau_az_us | 84.8 | 88.1 | 84.4 |
+| return_pole_khz | 80.8 | 74.4 | 88.8 |
+| vn_regeneration_uv | 75.3 | 73.4 | 77.5 |
+| vn_autozero_uv | 51.7 | 49.5 | 53.3 |
+| vn_sampling_uv | 30.8 | 30.8 | 30.8 |
+| vn_cm_uv | 16.4 | 15.7 | 17.3 |
+| vn_uv, against 80 | 97.8 | 95.0 | 100.5 |

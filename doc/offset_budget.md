@@ -129,3 +129,7 @@ With a raw offset of 2.88 mV, Gm/gm_aux of 8, a slope of 1.2 uV/mV, 14.8 uV of s
 ## What was not run
 
 Every figure is at tt and 70 C. The split and the systematic terms were not run at ss_cold or ff_hot, the systematic terms only on the netlist of seed 1 with mismatch off, and none of the planned changes was built or simulated. Slower phase edges and a run with the strobes on were not tried, and the source of the 0.66 uV/mV was not found.
+
+## Present OTA
+
+The OTA now has nMOS loads and mirrors with long triode bottoms, the slices on at code 8 at four times their area, the auxiliary pair sliced on every bit and C_out of 15 fF (design notes). The 20-seed split of its first version put 1.35 mV in the slices on at code 8, 2.67 mV in the nMOS loads and mirrors (2.25 mV with the larger top segments kept since) and 2.02 mV in the return mirror, 3.59 mV in all. The offset bench on the drawn core (`signoff sim signoff/eritau.toml offset --corner tt -j 8`, commit 246747d, 30 samples at 70 C) reads a mean of 30.1 uV and a sigma of 28.1 uV, so mean and 3 sigma reach 114.5 uV against the row's 150 uV. The samples follow 40.0 uV + 0.92 uV per mV of vaz - cm, with 6.5 uV sigma about that line, and vaz - cm has 29.9 mV sigma (-50.4 to +107.9 mV). r runs from 0.19 to 0.44, the highest in the one sample with vaz - cm beyond 100 mV, which reads 140.6 uV. The intercept, mostly the charge of S_amp and S_ocm (above), is now the larger part of the row.
