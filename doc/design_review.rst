@@ -206,29 +206,35 @@ Results name the bench and corner; "sim" runs were made with ``signoff sim`` and
        against 150.
      - misses offset
      - Cut the raw offset and the slope, trace the intercept (plan).
-     - Not mended. The longer park leaves a shorter auto-zero phase (108.75 us against 133.75), so r grew (0.31
-       at seed 1) and the row reads -480 uV (CI); listed. The offset bench prints vaz - cm beside each sample,
-       and the line, the split of the raw offset and the trace of the intercept are in doc/offset_budget.md.
+     - The offset bench prints vaz - cm beside each sample, and the line, the split of the raw offset and the
+       trace of the intercept are in doc/offset_budget.md. The nMOS loads and mirrors with long triode bottoms,
+       the slices on at code 8 at four times their area and C_out of 15 fF bring the row to -54 to 114 uV,
+       40 uV + 0.92 uV per mV of vaz - cm with vaz - cm at 29.9 mV sigma (CI of 06f42a7); met.
    * - 23
      - The noise split puts 5.8 of xi = 10.3 in the nMOS mirror outputs and 1.5 to 1.8 in the bias's noise
        through vbp.
      - misses noise
      - Judge every change on the measured split (plan).
-     - The noise bench prints the split by device group and the flicker part at every corner at 70 C: nMOS
-       mirror outputs 5.2 to 6.0 of xi = 10.0 to 10.7, bias 1.75 to 2.2, flicker about 1.0 (CI). The band
-       follows the derivation in doc/noise_estimate.md. No circuit change yet; the row is listed.
+     - The noise bench prints the split by device group and the flicker part at every corner at 70 C, and the
+       band follows the derivation in doc/noise_estimate.md. A low-pass on the OTA's vbp took the bias's
+       share from 1.75 to 2.2 down to 0.004 to 0.03, and nMOS stacks with long triode bottoms took the mirror
+       outputs from 5.2 to 6.0 down to 3.3 to 3.8: xi 5.7 to 6.3, 95.0 to 100.5 uV (CI of 06f42a7). Three
+       attempts are in the design notes; the row is listed with that figure.
    * - 24
      - B of 0.1 does not fit 4 uW (4.21 uW at constant Gm).
      - misses power
      - B of 0.15 or more (plan).
-     - No change of B was made; B stays 0.25. Power is judged by the power bench at tt.
+     - No change of B was made; B stays 0.25, since 0.15 needs about 28 more tail units for about 0.4 of xi.
+       Power is judged by the power bench at tt: 3.03 uW (CI of 06f42a7).
    * - 25
      - The raw offset's parts were assumed, not measured, and Gm/gm_aux reached 10.5 over the codes.
      - misses offset
      - Mismatch on one device group at a time over 20 seeds; Gm/gm_aux of 8 or less (plan).
      - Split over 20 seeds by hand (doc/offset_budget.md): 3.7 mV from the slices on at code 8, 4.0 mV from
-       the nMOS loads and mirrors, 1.2 mV from the return mirror, of 5.4 mV in all. Gm/gm_aux is unchanged
-       (core_az_ratio 8.40 to 8.56, CI); listed with the offset row.
+       the nMOS loads and mirrors, 1.2 mV from the return mirror, of 5.4 mV in all. The auxiliary pair is now
+       sliced on every trim bit: core_az_ratio 7.19 to 7.64 at code 8 (CI of 06f42a7), and 6.25 to 8.47 over
+       the codes and corners (OTA alone, by hand), so 7 to 8 is not held at every code and corner; the offset
+       row is met.
    * - 26
      - A 30 us park leaves 1.8 to 4.0% of the dump into cm, 14 to 31 uV after an 80 mV frame.
      - margin too thin
@@ -244,8 +250,10 @@ Results name the bench and corner; "sim" runs were made with ``signoff sim`` and
      - The convert bench converts each sample from a solved auto-zero and stops a clock after its decision,
        without the controller, and characterises tau at codes 1, 8 and 15 and the chosen one: 362 s of CPU at
        tt against 753 s (sim); its tau runs hold the clock and strobes off, which moved tau at code 8 by
-       0.0009% and cost a fifth (by hand). The clean-clone CI run took 173.8 CPU-minutes (convert 21.7,
-       function 63.9), still over 150, and is listed; each bench's time is in the README.
+       0.0009% and cost a fifth (by hand). The mismatch and reference runs were cut by 43 to 55% (design notes).
+       The clean-clone CI run of 06f42a7 took 35.7 minutes and 224.5 CPU-minutes (function 101.9) on a machine
+       that ran slower than for the run of 7499650 (173.8), with unchanged time points; listed, and each bench's
+       time is in the README.
    * - 28
      - The path of case 21: the return mirror's gate pg, pulled 65 mV off balance by the growth, recovers with
        about 5.3 us, and the output floated on it for the half clock before az closed.

@@ -22,39 +22,39 @@ Eritau is a logarithmic slope ADC on SKY130 for one channel of a wearable ECG an
 
 ## Results
 
-Figures come from the clean-clone CI run of commit 7499650 ("CI"), where every deck that instantiates the core simulates its extraction (capacitance only) and the other blocks their schematics. That run ended in SIGNOFF OPEN: every row that failed is on the pending list. The drawn core passed its own configuration (SIGNOFF PASS).
+Figures come from the clean-clone CI run of commit 06f42a7 ("CI"), where every deck that instantiates the core simulates its extraction (capacitance only) and the other blocks their schematics. That run ended in SIGNOFF OPEN: every row that failed is on the pending list. The drawn core passed its own configuration (SIGNOFF PASS).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Netlist |
 |---|---|---|---|---|---|---|
-| function at typical: worst code error after the trim search, +-1 and +-80 mV | 6 counts | 3 | | | met | extracted core |
-| function at every corner | 6 counts | 3 | 2 | 2 | met | extracted core |
-| tau at the trim code | 36.8 to 43.2 us | 38.7 | 40.0 | 40.9 | met | extracted core |
-| log conformity, +-2, 5, 20, 50 mV | 1.0 dB | 0.02 | 0.11 | 0.09 | met | extracted core |
-| offset in the repeating state, mean and 3 sigma, 30 samples, 70 C | +-150 uV | -480 to 461 | | | not met | extracted core |
-| noise, estimate from .noise and kT/C, 70 C | 80 uV | 120.8 | 120.3 | 123.8 | not met | schematic |
+| function at typical: worst code error after the trim search, +-1 and +-80 mV | 6 counts | 2 | | | met | extracted core |
+| function at every corner | 6 counts | 2 | 1 | 4 | met | extracted core |
+| tau at the trim code | 36.8 to 43.2 us | 39.1 | 39.3 | 38.5 | met | extracted core |
+| log conformity, +-2, 5, 20, 50 mV | 1.0 dB | 0.27 | 0.11 | 0.02 | met | extracted core |
+| offset in the repeating state, mean and 3 sigma, 30 samples, 70 C | +-150 uV | -54 to 114 | | | met | extracted core |
+| noise, estimate from .noise and kT/C, 70 C | 80 uV | 97.8 | 95.0 | 100.5 | not met | schematic |
 | power with the controller and the ladder, 1 mV | 4 uW | 3.03 | | | met | extracted core |
-| Gm flatness over +-100 mV (worse of output held and following) | 5% | 3.5 | 5.7 | 3.1 | not met | schematic |
-| trim range down / up | 30% each | 57.3 / 47.1 | 58.2 / 48.0 | 56.4 / 45.6 | met | schematic |
-| auto-zero loop phase margin | 50 deg | 87.8 | 88.1 | 87.5 | met | schematic |
-| bias start-up after a supply ramp | 100 us | 9.5 | 10.4 | 7.6 | met | schematic |
-| OTA gain (offset budget, project's own) | 80 dB | 77.7 | 79.0 | 75.2 | not met | schematic |
-| auto-zero residual after one frame (project's own) | 1% | 0.67 | 2.06 | 0.17 | not met | schematic |
+| Gm flatness over +-100 mV (worse of output held and following) | 5% | 3.7 | 5.7 | 4.0 | not met | schematic |
+| trim range down / up | 30% each | 57.5 / 43.4 | 58.0 / 42.2 | 56.8 / 38.0 | met | schematic |
+| auto-zero loop phase margin | 50 deg | 88.5 | 88.8 | 88.2 | met | schematic |
+| bias start-up after a supply ramp | 100 us | 39.3 | 46.2 | 30.0 | met | schematic |
+| OTA gain (offset budget, project's own) | 80 dB | 78.9 | 81.1 | 75.7 | not met | schematic |
+| auto-zero residual after one frame (project's own) | 1% | 0.28 | 1.25 | 0.05 | not met | schematic |
 | +-1 mV after a standby with vaz 0.5 V off, then -0.6 and 0.12 mV (project's own) | 6 counts | | | 4 | met | extracted core |
-| change of the offset after a +-80 mV frame, 70 C (project's own) | 15 uV | 2.55 | 2.94 | 1.98 | met | extracted core |
-| change of the offset after an undecided +-0.15 mV frame, 70 C (project's own) | 15 uV | 1.65 | 1.83 | 1.85 | met | extracted core |
-| comparator threshold, mean and 3 sigma, 30 samples (project's own) | +-9 mV | -6.3 to 7.9 | | | met | schematic |
+| change of the offset after a +-80 mV frame, 70 C (project's own) | 15 uV | 2.74 | 3.09 | 2.13 | met | extracted core |
+| change of the offset after an undecided +-0.15 mV frame, 70 C (project's own) | 15 uV | 1.14 | 0.61 | 3.60 | met | extracted core |
+| comparator threshold, mean and 3 sigma, 30 samples, threshold bench (project's own) | +-9 mV | -6.3 to 7.9 | | | met | schematic |
 | comparator decisions that differ from a 50 ps step, 48 decisions (project's own) | 0 | 0 | 0 | 0 | met | schematic |
 | reference decisions 2 and 20 mV past a threshold without the input's sign, 32 (project's own) | 0 | 0 | 0 | 0 | met | schematic |
 | comparator output pulses and differing decisions with va 5, 20 and 80 mV from cm (project's own) | 0 | 0 | 0 | 0 | met | schematic |
 | strobe width (project's own) | 50 to 100 ns | 67.7 | 85.7 | 57.6 | met | schematic |
 | ladder current (project's own) | 1.2 uA | 0.98 | 0.90 | 1.08 | met | schematic |
-| Gm/gm_aux of the drawn core at code 8 (project's own, signoff/eritau_core.toml) | 7 to 10.5 | 8.55 | 8.40 | 8.56 | met | extracted core |
+| Gm/gm_aux of the drawn core at code 8 (project's own, signoff/eritau_core.toml) | 7 to 10.5 | 7.41 | 7.64 | 7.19 | met | extracted core |
 
-The start-up search chose codes 8, 11 and 5 at tt, ss_cold and ff_hot, the codes that the convert bench chose from its own tau runs. After the search a whole-frame auto-zero at the final code comes before the first conversion. At tt +1, -1, +80 and -80 mV read 71, -72, 4 and -4, at ss_cold 74, -75, 5 and -5, and at ff_hot 74, -76, 4 and -4. After the standby at ff_hot +1, -1 and -0.6 mV read 75, -76 and -85, and 0.12 mV read no decision (code 96). The comparators' outputs move 59, 71 and 91 ns after the clock edge of their strobe at ff_hot, tt and ss_cold (decision bench, CI).
+The start-up search chose codes 8, 11 and 6 at tt, ss_cold and ff_hot, the codes that the convert bench chose from its own tau runs. After the search a whole-frame auto-zero at the final code comes before the first conversion. At tt +1, -1, +80 and -80 mV read 72, -72, 4 and -4, at ss_cold 73, -73, 5 and -5, and at ff_hot 70, -71, 4 and -4. After the standby at ff_hot +1, -1 and -0.6 mV read 70, -71 and -79, and 0.12 mV read no decision (code 96). The comparators' outputs move 59, 71 and 91 ns after the clock edge of their strobe at ff_hot, tt and ss_cold (decision bench, CI).
 
-Each frame parks the OTA's output on cm for 16 clocks before the auto-zero, so that the OTA recovers from a growth that ended undecided (doc/controller.md). The offset bench measures the state that repeats from frame to frame, and doc/offset_budget.md splits that offset into its measured parts. The shorter auto-zero phase keeps a larger share of each closure error, so the offset row reads worse than in the previous revision, and it is listed. doc/noise_estimate.md derives the noise estimate and gives its split by device group.
+Each frame parks the OTA's output on cm for 16 clocks before the auto-zero, so that the OTA recovers from a growth that ended undecided (doc/controller.md). The offset bench measures the state that repeats from frame to frame, and doc/offset_budget.md splits that offset into its measured parts. The OTA's nMOS loads and mirrors have long triode bottoms, its slices on at code 8 four times their first area, and its output 15 fF, so the raw offset fell from 5.4 to about 3.3 mV sigma and the repeating-state offset follows 40 uV + 0.92 uV per mV of vaz - cm (doc/offset_budget.md). doc/noise_estimate.md derives the noise estimate and gives its split by device group; the bias feeds the OTA's vbp through a low-pass, so its noise no longer reaches the output.
 
-The core is drawn by layout/eritau_core.tcl: 51,059 um2 (295.7 by 172.7 um), with DRC clean in Magic and KLayout and LVS matching (signoff/eritau_core.toml, CI). The three output switches sit beside the OTA's output cascodes, so the output net carries 8.8 fF of wiring. doc/eritau_core_layout.png shows it.
+The core is drawn by layout/eritau_core.tcl: 54,415 um2 (313.7 by 173.4 um), with DRC clean in Magic and KLayout and LVS matching (signoff/eritau_core.toml, CI). The three output switches sit beside the OTA's output cascodes, so the output net carries 6.4 fF of wiring. doc/eritau_core_layout.png shows it.
 
 ![eritau_core layout](doc/eritau_core_layout.png)
 
@@ -91,21 +91,22 @@ Rows that are not met, and the parts of the specification that are not built yet
 
 ## Run time
 
-The clean-clone CI run of 7499650, with an empty HOME, took 27 minutes 40 seconds on this machine with eight cores, inside the 30 minutes, but 173.8 minutes of CPU (10,351 s user and 75 s system, /usr/bin/time -v), over the 150 minutes aimed at, and that is listed in signoff/pending. Earlier clean-clone runs of the same kind of work varied by about a third in CPU time on this machine. The table gives each bench's CPU time in that run, taken as the wall time of its run folders, since every simulation is one single-threaded process.
+The clean-clone CI run of 06f42a7, with an empty HOME, took 35 minutes 43 seconds on this machine with eight cores and 224.5 minutes of CPU (13,391 s user and 81 s system, /usr/bin/time -v), over the 30 and 150 minutes aimed at, and that is listed in signoff/pending. The machine ran slower than for the run of 7499650 (27 minutes 40 seconds, 173.8 minutes): two function frames took 188 to 222 s of CPU after this run where they took 153 s in the morning, with the same time points and iterations (doc/design_notes.md). The table gives each bench's CPU time in the run of 06f42a7, taken as the wall time of its run folders, since every simulation is one single-threaded process.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| function | 3 | 63.9 |
-| convert | 3 | 21.7 |
-| decision | 3 | 18.9 |
-| offset | 30 | 17.0 |
-| comparator | 30 | 16.6 |
-| standby | 1 | 11.8 |
-| ota | 3 | 8.4 |
-| offset_after | 3 | 6.2 |
-| power | 1 | 4.0 |
-| strobe | 3 | 3.1 |
-| core_az, DRC, LVS and extraction of the core | | 1.1 |
-| loop, noise, ladder, startup and the planted faults | | under 1 |
+| function | 3 | 101.9 |
+| convert | 3 | 30.5 |
+| standby | 1 | 18.6 |
+| decision | 3 | 15.8 |
+| offset | 30 | 12.7 |
+| offset_after | 3 | 10.8 |
+| ota | 3 | 10.3 |
+| threshold | 30 | 10.0 |
+| power | 1 | 7.0 |
+| strobe | 3 | 4.3 |
+| loop, noise, ladder, startup, the core's DRC, LVS, extraction and own row, and the planted fault | | under 1 each |
+
+The threshold bench runs only the comparator's ramp for its 30 mismatch samples, the decision bench's reference runs set a breakpoint every 90 ps, which holds their step to 48 ps, the offset bench runs with a 0.25 us step limit, since it holds the clock and strobes off, and the ota bench turns off each OTA instance in the sweeps that do not read it. Each took 43 to 55% off its runs (design notes); the comparator bench keeps its delays, kickback and currents for make crossings and is not run in CI.
 
 A frame with the clock, the strobes and the controller running costs about ten times a frame without them. Most of its time points follow the clock's edges: the pulse source sets four breakpoints a period and the step grows again after each. A clock without breakpoints, ngspice's minbreak option and a step limit of 0.25 us were each tried on two frames by hand and were not kept (doc/design_notes.md). The converter decks use gear integration, reltol of 1e-3, KLU and a step limit of 0.1 us, and those with the controller in d_cosim set xtrtol to 7 (ngspice otherwise drops trtol to 1 when XSPICE devices are present, which nearly doubles the time points). The convert bench runs without the controller. Each of its eight conversions is a transient of its own, which starts from a solved auto-zero at the chosen code, follows the controller's phases from slot 59 and stops one clock after the first comparator decision, and its tau runs hold the clock and the strobes off.

@@ -40,7 +40,7 @@ Three attempts were run on the drawn core (signoff sim, tt and 70 C unless named
 
 **The converter benches' front end returned its current through cm.** The front-end source was a voltage source from cm to the front end's resistor, so the charge of the select and sample switches flowed back through cm. With the sample phase cut to 6.25 us, cm still carried 50 to 70 uV of that kick when smp opened, the offset_after bench read a shift of 15.5 uV after a +-80 mV frame, and its offset read 94 uV (by hand, tt, 70 C). A front end's output stage draws its current from its own supply and only its reference follows cm, so every converter bench now drives the sample from a ground-referred copy of cm, as the offset bench already did. The same run then read 2.55 uV and 46 uV.
 
-**The shorter sample phase starts the growth late.** With smp closed for 6.25 us the return mirror's gate pg has not settled to the sample when amp closes: 651.1 mV against 643.7 mV with the previous 16.25 us sample phase, about 641 mV settled (by hand, tt, convert bench's deck). The OTA then first gives less than Gm times the sample, so 50 mV crossed 100 mV 28.7 us after amp closed instead of 25.2 us. With the ground-referred front end the convert bench reads 61, 47, 26 and 12 at 2, 5, 20 and 50 mV of both signs at tt (ideal 63, 48, 26 and 11, signoff sim), where the previous frame read 11 at 50 mV with the front end of that time (by hand). The shift is common to the taps, so it cancels in the search's difference, and the conformity's best-fit line takes up most of it. A longer sample phase would shorten the auto-zero phase again, so the frame is kept and the case is listed until the return mirror's pole is raised.
+**The shorter sample phase starts the growth late.** With smp closed for 6.25 us the return mirror's gate pg has not settled to the sample when amp closes: 651.1 mV against 643.7 mV with the previous 16.25 us sample phase, about 641 mV settled (by hand, tt, convert bench's deck). The OTA then first gives less than Gm times the sample, so 50 mV crossed 100 mV 28.7 us after amp closed instead of 25.2 us. With the ground-referred front end the convert bench reads 61, 47, 26 and 12 at 2, 5, 20 and 50 mV of both signs at tt (ideal 63, 48, 26 and 11, signoff sim), where the previous frame read 11 at 50 mV with the front end of that time (by hand). The shift is common to the taps, so it cancels in the search's difference, and the conformity's best-fit line takes up most of it. A longer sample phase would shorten the auto-zero phase again, so the frame is kept and the case is listed until the return mirror's pole is raised. The return mirror of 4 x 20 um raised the pole from 37 to 78 kHz at tt, and the convert bench now reads 61, 47, 26 and 11 at 2, 5, 20 and 50 mV of both signs at tt (CI of 06f42a7), so the case is closed. pg's settling was not rerun by hand.
 
 **A clock without breakpoints stepped over the strobes.** A whole-converter frame spends most of its time points at the clock's edges: the pulse source sets four breakpoints a period, and after each the step starts small again. Two frames with the clock's pulse replaced by a squared sine (tanh of a sine, 5.5 ns edges, no breakpoints) took 59 s of CPU and 4,068 points against 142 s and 17,350 (by hand, tt, step limit 0.25 us). The function bench with it read every conversion as code 0: the simulator took the clock's edges 0.1 to 0.3 us late at trtol 7, and the one-shot fired once in a frame. The benches keep the pulse clock. ngspice's minbreak option of 10 and 50 ns took 40 to 55% of the points off the same two frames, but both comparators then rose together and +1 mV read 69 and 21 where 71 was right, and a step limit of 0.25 us against 0.1 us saved 8% with the one-shot of that time (by hand), so neither was kept.
 
@@ -118,6 +118,8 @@ The fix is in the circuit. Each decide node, each side of the SR latch and each 
 **The extracted core costs a quarter more CPU.** A tau run at code 8 took 34.4 s with the extracted core against 27.4 s with the schematic (tt). Dropping the 1,148 coupling capacitors under 1 fF saved nothing; the added time points and the drawn devices' own diffusions account for it. The kit's MIM units extract with 55 fF each between their plates besides the device, 219 fF of the 409 fF of wiring on va, which lengthens tau by about 4% at every code.
 
 **The mismatch and reference runs spent CPU on figures that nothing read.** The comparator bench ran its whole deck, 562 us of ramps, the delay runs and the disabled run, for each of the 30 mismatch samples, though only the high comparator's threshold has a row. The threshold bench now runs that ramp alone, 18 s a sample against 33 s, with the same figures (-6.3 to 7.9 mV at tt, signoff sim), and the comparator bench keeps the rest for make crossings. The decision bench's reference runs set a breakpoint every 50 ps, and after each breakpoint ngspice restarts the step at a tenth of the gap and doubles it, so the reference took steps of 11 ps on average and 27 ps at most, 41.8 s a run. A 90 ps grid gives steps of 20 ps on average and 48 ps at most in 20.5 s, and the decision bench at tt still reads 0 on its three rows (signoff sim). The offset bench holds the clock and strobes off, so no decision rests on its step, and a step limit of 0.25 us against 0.1 us moved vos by 0.06 uV at seed 1 and 0.007 uV at seed 18 (tt, 70 C, by hand) in 55% of the time. The ota bench's DC sweeps go through gmin stepping at most points, and each of its three OTA instances now has its own supply, turned off in the sweeps that do not read it: 92 s against 143 s at tt with the same figures.
+
+**The CI run of 06f42a7 took 224.5 CPU-minutes where the run of 7499650 took 173.8.** Every converter bench took about half as long again, function 101.9 against 63.9 minutes, although no deck changed its frames. Two function frames of the earlier cells and of the present cells, run alone by hand after that CI run, took 188 to 222 s of CPU, where the earlier cells took 153 s the same morning, and all of them had the same 19,354 to 19,358 time points and 92,164 to 92,289 iterations. The machine ran slower, not the circuits: neither the OTA with its long nMOS stacks nor the bias with its low-pass added time points or iterations, and the bias's 123 more equations were lost in the run-to-run spread. The CPU time of one CI run on this machine therefore says little about a change of under a third, and the benches are compared by their time points and iterations.
 
 ## Controller
 
