@@ -177,3 +177,19 @@ Tau at code 8 runs from 31.58 us at ss_rc_low to 47.54 us at ff_rc_high. Whether
 | loop | 50.6 | 9.9 at ss_1v62_70c |
 | ladder | 19.8 | 3.5 at ff_1v98_0c |
 | startup | 8.1 | 1.5 at ss_1v62_0c |
+
+## Present OTA and bias
+
+The OTA with long nMOS stacks, larger slices, the sliced auxiliary pair and the faster return mirror, and the bias with its low-pass on vbp, changed the ota, loop, startup and convert_tau benches' blocks, and those four were run again at the six crossings on commit 4f27299 (the cells of 06f42a7), each as `signoff sim -j 1 --samples 0 sweeps/crossings.toml BENCH --corner CROSSING` (build/cross2/, 17.3 minutes of CPU in all). The comparator, strobe and ladder blocks did not change and were not rerun. Every run ended with figures. gm_flatness misses at ss_1v62_0c as at ss_cold, and ota_gain misses at four crossings; az_residual, which missed at ff_rc_high and ss_cold before, is met at every crossing, and the bias starts within 50 us everywhere.
+
+| Figure | Row | Limit | ss_1v62_0c | ff_1v62_70c | ss_1v62_70c | ff_1v98_0c | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|---|---|---|
+| gm_flat_pct | gm_flatness | at most 5 % | **5.764** missed | 3.823 | 3.71 | 4.116 | 3.328 | 3.951 |
+| trim_down_pct | trim_down | at least 30 % | 57.96 | 56.85 | 57.86 | 56.89 | 57.83 | 56.91 |
+| trim_up_pct | trim_up | at least 30 % | 42.02 | 41.28 | 40.43 | 44.96 | 41.19 | 44.78 |
+| gain_db | ota_gain | at least 80 dB | 81.02 | **76.14** missed | **78.77** missed | **77.13** missed | 80.1 | **77.08** missed |
+| gm8_ns |  |  | 172.7 | 160.4 | 171.3 | 175.2 | 197.4 | 154.8 |
+| pm_deg | az_phase_margin | at least 50 deg | 88.53 | 88.48 | 88.35 | 88.54 | 88.12 | 88.73 |
+| az_residual_pct | az_residual | at most 1 % | 0.4021 | 0.3632 | 0.2331 | 0.264 | 0.04115 | 0.9741 |
+| start_us | bias_startup | at most 100 us | 36.4 | 38.49 | 37 | 38.77 | 30.3 | 49.04 |
+| tau_code8_us |  |  | 38.84 | 42.98 | 39.32 | 39.49 | 31.08 | 48.78 |
