@@ -180,7 +180,7 @@ Tau at code 8 runs from 31.58 us at ss_rc_low to 47.54 us at ff_rc_high. Whether
 
 ## Present OTA and bias
 
-The OTA with long nMOS stacks, larger slices, the sliced auxiliary pair and the faster return mirror, and the bias with its low-pass on vbp, changed the ota, loop, startup and convert_tau benches' blocks, and those four were run again at the six crossings on commit 4f27299 (the cells of 06f42a7), each as `signoff sim -j 1 --samples 0 sweeps/crossings.toml BENCH --corner CROSSING` (build/cross2/, 17.3 minutes of CPU in all). The comparator, strobe and ladder blocks did not change and were not rerun. Every run ended with figures. gm_flatness misses at ss_1v62_0c as at ss_cold, and ota_gain misses at four crossings; az_residual, which missed at ff_rc_high and ss_cold before, is met at every crossing, and the bias starts within 50 us everywhere.
+The OTA with long nMOS stacks, larger slices, the sliced auxiliary pair and the faster return mirror, and the bias with its low-pass on vbp, changed the ota, loop, startup and convert_tau benches' blocks, and those four were run again at the six crossings on commit 4f27299 (the cells of 06f42a7), each as `signoff sim -j 1 --samples 0 sweeps/crossings.toml BENCH --corner CROSSING` (build/cross2/, 17.3 minutes of CPU in all). The comparator, strobe and ladder blocks did not change and were not rerun. Every run ended with figures. gm_flatness misses at ss_1v62_0c as at ss_cold, and ota_gain misses at four crossings; az_residual, which missed at ff_rc_high before, is met at every crossing, though it still misses at the locked corner ss_cold (1.25%, with res and cap high), and the bias starts within 50 us everywhere.
 
 | Figure | Row | Limit | ss_1v62_0c | ff_1v62_70c | ss_1v62_70c | ff_1v98_0c | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|
