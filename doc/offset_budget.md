@@ -133,3 +133,16 @@ Every figure is at tt and 70 C. The split and the systematic terms were not run 
 ## Present OTA
 
 The OTA now has nMOS loads and mirrors with long triode bottoms, the slices on at code 8 at four times their area, the auxiliary pair sliced on every bit and C_out of 15 fF (design notes). The 20-seed split of its first version put 1.35 mV in the slices on at code 8, 2.67 mV in the nMOS loads and mirrors (2.25 mV with the larger top segments kept since) and 2.02 mV in the return mirror, 3.59 mV in all. The offset bench on the drawn core (`signoff sim signoff/eritau.toml offset --corner tt -j 8`, commit 246747d, 30 samples at 70 C) reads a mean of 30.1 uV and a sigma of 28.1 uV, so mean and 3 sigma reach 114.5 uV against the row's 150 uV. The samples follow 40.0 uV + 0.92 uV per mV of vaz - cm, with 6.5 uV sigma about that line, and vaz - cm has 29.9 mV sigma (-50.4 to +107.9 mV). r runs from 0.19 to 0.44, the highest in the one sample with vaz - cm beyond 100 mV, which reads 140.6 uV. The intercept, mostly the charge of S_amp and S_ocm (above), is now the larger part of the row.
+
+sweeps/offset_sources.py on seed 1 of the CI run of 06f42a7, with mismatch off (by hand, tt, 70 C), shows that the switch terms have grown with the smaller C_out. S_ocm's opening now leaves the output 41.8 mV below cm before az closes, where it left 19.3 mV with the earlier output node, and output-side dummies on S_ocm and S_amp together take the offset without mismatch from 41.1 to 6.4 uV.
+
+| Run | vos_uv | Term (uV) | Output - cm before az closes (mV) |
+|---|---|---|---|
+| base | 41.1 | | -41.8 |
+| S_ocm ideal | 114.7 | -73.6 | -3.6 |
+| S_ocm with an output-side dummy | 122.1 | -81.0 | 0.9 |
+| S_amp ideal | -62.5 | 103.6 | -43.1 |
+| S_az ideal | 80.1 | -39.0 | -42.9 |
+| every switch ideal | -14.3 | 55.4 | -3.6 |
+| S_ocm and S_amp with output-side dummies | 6.4 | 34.7 | 0.8 |
+| S_ocm with an output-side dummy, S_amp ideal | 19.1 | 22.0 | 0.9 |
