@@ -52,7 +52,7 @@ Figures come from the clean-clone CI run of commit 06f42a7 ("CI"), where every d
 
 The start-up search chose codes 8, 11 and 6 at tt, ss_cold and ff_hot, the codes that the convert bench chose from its own tau runs. After the search a whole-frame auto-zero at the final code comes before the first conversion. At tt +1, -1, +80 and -80 mV read 72, -72, 4 and -4, at ss_cold 73, -73, 5 and -5, and at ff_hot 70, -71, 4 and -4. After the standby at ff_hot +1, -1 and -0.6 mV read 70, -71 and -79, and 0.12 mV read no decision (code 96). The comparators' outputs move 59, 71 and 91 ns after the clock edge of their strobe at ff_hot, tt and ss_cold (decision bench, CI).
 
-Each frame parks the OTA's output on cm for 16 clocks before the auto-zero, so that the OTA recovers from a growth that ended undecided (doc/controller.md). The offset bench measures the state that repeats from frame to frame, and doc/offset_budget.md splits that offset into its measured parts. The OTA's nMOS loads and mirrors have long triode bottoms, its slices on at code 8 four times their first area, and its output 15 fF, so the raw offset fell from 5.4 to about 3.3 mV sigma and the repeating-state offset follows 40 uV + 0.92 uV per mV of vaz - cm (doc/offset_budget.md). doc/noise_estimate.md derives the noise estimate and gives its split by device group; the bias feeds the OTA's vbp through a low-pass, so its noise no longer reaches the output.
+Each frame parks the OTA's output on cm for 16 clocks before the auto-zero, so that the OTA recovers from a growth that ended undecided (doc/controller.md). The offset bench measures the state that repeats from frame to frame, and doc/offset_budget.md splits that offset into its measured parts. The OTA's nMOS loads and mirrors have long triode bottoms, its slices on at code 8 four times their first area, and its output 15 fF, so the raw offset fell from 5.4 mV sigma to about 3.4 mV, the groups' parts over 20 seeds added in quadrature (by hand), and the repeating-state offset follows 40 uV + 0.92 uV per mV of vaz - cm (doc/offset_budget.md). doc/noise_estimate.md derives the noise estimate and gives its split by device group; the bias feeds the OTA's vbp through a low-pass, so its noise no longer reaches the output.
 
 The core is drawn by layout/eritau_core.tcl: 54,415 um2 (313.7 by 173.4 um), with DRC clean in Magic and KLayout and LVS matching (signoff/eritau_core.toml, CI). The three output switches sit beside the OTA's output cascodes, so the output net carries 6.4 fF of wiring. doc/eritau_core_layout.png shows it.
 
