@@ -174,7 +174,8 @@ xsa0pd da0p tb0 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xsa0nl da0n trim0 dl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsa0nd da0n tb0 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* dump
+* dump: two diodes that sit near the loads' voltage (0.61 against 0.66 V at code 8, tt), so a
+* slice's drains move little when its bit changes
 xndp10 dump dump vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xndp20 dump dump vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -217,7 +218,8 @@ xpmo3 pmo_3 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.12
 xpcd pg vcp pa vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpco out vcp pb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* cascode bias from replicas of the mirror stacks at 50 nA
+* cascode bias: 50 nA into stacks of the mirrors' three triode segments, which leaves the nMOS
+* mirror 0.28 V beside its cascode at tt
 xqcn0 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqcn1 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqcn2 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
