@@ -55,7 +55,7 @@ The park of 16 slots (PARK_END) is set by the recovery of the OTA after a frame 
 
 During amplification the comparators are strobed shortly after each rising edge, from slot 65 up to and including the first rising edge of the next frame (slot 160 counted from this frame). The SR latch output of a rising-edge strobe is captured on the following falling edge and acted on at the next rising edge, where amp opens. rst and ocm close half a clock later.
 
-The strobe at the rising edge of slot k gives code = k - 65, which is the number of whole clock periods from amp closing (64.5 T) to that strobe. Because the deciding strobe comes (code + 0.5) T after amp closes, the code is the crossing time rounded to the nearest clock period. Against the ideal count 16 ln(100 mV/|v|) at tau = 40 us the residual latency is 0 counts on average, with a quantisation error within ±0.5 count. A strobe delay δ after the edge moves every threshold by δ/T, which is 0.04 count for 100 ns.
+The strobe at the rising edge of slot k gives code = k - 65, which is the number of whole clock periods from amp closing (64.5 T) to that strobe. Because the deciding strobe comes (code + 0.5) T after amp closes, the code is the crossing time rounded to the nearest clock period. For a comparator that decides at the first strobe past its threshold, the residual latency against the ideal count 16 ln(100 mV/|v|) at tau = 40 us is 0 counts on average, with a quantisation error within ±0.5 count. A strobe delay δ after the edge moves every threshold by δ/T, which is 0.04 count for 100 ns. The comparators' preamplifiers lag the growing sample (the comparator bench prints this lag as cmp_preamp_lag_us), so on transistors the deciding strobe comes later and the code reads above 16 ln(100 mV/|v|).
 
 | Case | sign | code |
 |---|---|---|
@@ -65,7 +65,7 @@ The strobe at the rising edge of slot k gives code = k - 65, which is the number
 | strobe at the first edge of the next frame | its sign | 95 |
 | no decision | 0 | 96 |
 
-Typical readings at tau = 40 us: 1 mV gives 74, 10 mV gives 37, 50 mV gives 11, 80 mV gives 4, 0.264 mV gives 95, and 0.25 mV or less gives 96.
+The counting law's readings at tau = 40 us, for a comparator that decides at the first strobe past its threshold: 1 mV gives 74, 10 mV gives 37, 50 mV gives 11, 80 mV gives 4, 0.264 mV gives 95, and 0.25 mV or less gives 96.
 
 In search frames the comparators are also strobed after each falling edge, and the count is kept in half periods. The count h of a strobe is the number of whole half periods from amp closing to it. The strobe at 64.5 T coincides with amp closing and is not read, so h runs from 1 (rising edge of slot 65) to 191 (first rising edge of the next frame), and 192 means no decision. A falling-edge strobe is read straight from the latch at the next rising edge. The half count rounds the crossing time up, which adds half a half period on average, and this offset cancels in the difference of two counts.
 
