@@ -55,7 +55,7 @@ The park of 16 slots (PARK_END) is set by the recovery of the OTA after a frame 
 
 During amplification the comparators are strobed shortly after each rising edge, from slot 65 up to and including the first rising edge of the next frame (slot 160 counted from this frame). The SR latch output of a rising-edge strobe is captured on the following falling edge and acted on at the next rising edge, where amp opens. rst and ocm close half a clock later.
 
-The strobe at the rising edge of slot k gives code = k - 65, which is the number of whole clock periods from amp closing (64.5 T) to that strobe. Because the deciding strobe comes (code + 0.5) T after amp closes, the code is the crossing time rounded to the nearest clock period. For a comparator that decides at the first strobe past its threshold, the residual latency against the ideal count 16 ln(100 mV/|v|) at tau = 40 us is 0 counts on average, with a quantisation error within ±0.5 count. A strobe delay δ after the edge moves every threshold by δ/T, which is 0.04 count for 100 ns. The comparators' preamplifiers lag the growing sample (the comparator bench prints this lag as cmp_preamp_lag_us), so on transistors the deciding strobe comes later and the code reads above 16 ln(100 mV/|v|).
+The strobe at the rising edge of slot k gives code = k - 65, which is the number of whole clock periods from amp closing (64.5 T) to that strobe. Because the deciding strobe comes (code + 0.5) T after amp closes, the code is the crossing time rounded to the nearest clock period. For a comparator that decides at the first strobe past its threshold, the residual latency against the ideal count 16 ln(100 mV/|v|) at tau = 40 us is 0 counts on average, with a quantisation error within ±0.5 count. A strobe delay δ after the edge moves every threshold by δ/T, which is 0.04 count for 100 ns. The comparators' preamplifiers lag the growing sample (the comparator bench prints the preamplifier's time constant, from the pole of its small-signal gain at the threshold, as cmp_preamp_lag_us), so on transistors the deciding strobe comes later and the code reads above 16 ln(100 mV/|v|).
 
 | Case | sign | code |
 |---|---|---|
