@@ -107,6 +107,8 @@ The clean-clone CI run of 06f42a7, with an empty HOME, took 35 minutes 43 second
 | strobe | 3 | 4.3 |
 | loop, noise, ladder, startup, the core's DRC, LVS, extraction and own row, and the planted fault | | under 1 each |
 
+The clean-clone CI run of 9d8a1a6 took 63 minutes 23 seconds and 430.7 minutes of CPU, with the machine about twice as slow as for the run of 06f42a7, and failed because the function bench at tt and the standby bench had not ended within their time limits of 60 and 30 minutes. They now have 100 and 60 minutes (signoff/eritau.toml), so a slow machine does not fail them for time. The function bench's 14 frames are the longest single run and set the whole check's wall time.
+
 The threshold bench runs only the comparator's ramp for its 30 mismatch samples, the decision bench's reference runs set a breakpoint every 90 ps, which holds their step to 48 ps, the offset bench runs with a 0.25 us step limit, since it holds the clock and strobes off, and the ota bench turns off each OTA instance in the sweeps that do not read it. Each took 43 to 55% off its runs (design notes); the comparator bench keeps its delays, kickback and currents for make crossings and is not run in CI.
 
-A frame with the clock, the strobes and the controller running costs about ten times a frame without them. Most of its time points follow the clock's edges: the pulse source sets four breakpoints a period and the step grows again after each. A clock without breakpoints, ngspice's minbreak option and a step limit of 0.25 us were each tried on two frames by hand and were not kept (doc/design_notes.md). The converter decks use gear integration, reltol of 1e-3, KLU and a step limit of 0.1 us, and those with the controller in d_cosim set xtrtol to 7 (ngspice otherwise drops trtol to 1 when XSPICE devices are present, which nearly doubles the time points). The convert bench runs without the controller. Each of its eight conversions is a transient of its own, which starts from a solved auto-zero at the chosen code, follows the controller's phases from slot 59 and stops one clock after the first comparator decision, and its tau runs hold the clock and the strobes off.
+A frame with the clock, the strobes and the controller running costs about ten times a frame without them. Most of its time points follow the clock's edges: the pulse source sets four breakpoints a period and the step grows again after each. A clock without breakpoints, ngspice's minbreak option and a step limit of 0.25 us were each tried on two frames by hand, and ngspice's bypass option and no step limit on three, and none was kept (doc/design_notes.md). The converter decks use gear integration, reltol of 1e-3, KLU and a step limit of 0.1 us, and those with the controller in d_cosim set xtrtol to 7 (ngspice otherwise drops trtol to 1 when XSPICE devices are present, which nearly doubles the time points). The convert bench runs without the controller. Each of its eight conversions is a transient of its own, which starts from a solved auto-zero at the chosen code, follows the controller's phases from slot 59 and stops one clock after the first comparator decision, and its tau runs hold the clock and the strobes off.
