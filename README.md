@@ -107,7 +107,7 @@ The clean-clone CI run of 06f42a7, with an empty HOME, took 35 minutes 43 second
 | strobe | 3 | 4.3 |
 | loop, noise, ladder, startup, the core's DRC, LVS, extraction and own row, and the planted fault | | under 1 each |
 
-The clean-clone CI run of 9d8a1a6 took 63 minutes 23 seconds and 430.7 minutes of CPU, with the machine about twice as slow as for the run of 06f42a7, and failed because the function bench at tt and the standby bench had not ended within their time limits of 60 and 30 minutes. They now have 100 and 60 minutes (signoff/eritau.toml), so a slow machine does not fail them for time. The function bench's 14 frames are the longest single run and set the whole check's wall time.
+The clean-clone CI run of 9d8a1a6 took 63 minutes 23 seconds and 430.7 minutes of CPU, with the machine about twice as slow as for the run of 06f42a7, and failed because the function bench at tt and the standby bench had not ended within their time limits of 60 and 30 minutes. They now have 100 and 60 minutes (signoff/eritau.toml). With those limits the clean-clone CI run of eb36734 passed in 67 minutes 29 seconds and 432.9 minutes of CPU (25,851 s user and 125 s system) on the same slow machine. Its function bench took 61 to 62 minutes at each corner, and those 14 frames set the whole check's wall time. The other benches took, in minutes of CPU: convert 63.0, decision 40.3, standby 33.4, offset 25.5, offset_after 22.0, ota 20.7, threshold 17.1, power 13.0 and strobe 9.5.
 
 The threshold bench runs only the comparator's ramp for its 30 mismatch samples, the decision bench's reference runs set a breakpoint every 90 ps, which holds their step to 48 ps, the offset bench runs with a 0.25 us step limit, since it holds the clock and strobes off, and the ota bench turns off each OTA instance in the sweeps that do not read it. Each took 43 to 55% off its runs (design notes); the comparator bench keeps its delays, kickback and currents for make crossings and is not run in CI.
 

@@ -121,7 +121,7 @@ The fix is in the circuit. Each decide node, each side of the SR latch and each 
 
 **The CI run of 06f42a7 took 224.5 CPU-minutes where the run of 7499650 took 173.8.** Every converter bench took about half as long again, function 101.9 against 63.9 minutes, although no deck changed its frames. Two function frames of the earlier cells and of the present cells, run alone by hand after that CI run, took 188 to 222 s of CPU, where the earlier cells took 153 s the same morning, and all of them had the same 19,354 to 19,358 time points and 92,164 to 92,289 iterations. The machine ran slower, not the circuits: neither the OTA with its long nMOS stacks nor the bias with its low-pass added time points or iterations, and the bias's 123 more equations were lost in the run-to-run spread. The CPU time of one CI run on this machine therefore says little about a change of under a third, and the benches are compared by their time points and iterations.
 
-**The function bench at tt had not ended after 60 minutes in the CI run of 9d8a1a6.** That run took 63 minutes 23 seconds and 430.7 CPU-minutes, and the standby bench at ff_hot had not ended after its 30. The machine ran about twice as slow as for the run of 06f42a7: three function frames from reset (auto-zero, tap16 and tap128) took 573 s of wall time alone and 629 s of analysis time with three other decks running, 30,922 time points and 157,871 iterations, and two frames took 370 s with two other decks running, where they took 188 to 222 s alone before, with the same 19,358 points and 92,282 iterations (by hand, tt). An idle slot takes 57 time points, about 16 after each clock edge as the step doubles back from a tenth of a nanosecond and 25 under the 0.1 us step limit. Two settings were tried on those three frames and were not kept. ngspice's bypass option took 27% of the CPU time off, but vaz ended the first auto-zero frame at 254 mV where it settles at 506 mV, and the tap128 frame's sample had grown to 36.7 mV 80 us after amp closed against 50.9 mV. Without the step limit the frames took 16% less, but the one-shot gave 84 strobes where 110 were due, missing one at every second clock in the tap128 frame, and that frame decided a half period late. Both together took 39% off with the same faults. A larger DC iteration limit in the ota bench (itl2 of 500) left 48 of its 143 gmin-stepping starts, but the bench took longer than twice its time and was stopped. The function bench now has 100 minutes and the standby bench 60, so a slow machine does not fail them for time, and the CI time stays listed.
+**The function bench at tt had not ended after 60 minutes in the CI run of 9d8a1a6.** That run took 63 minutes 23 seconds and 430.7 CPU-minutes, and the standby bench at ff_hot had not ended after its 30. The machine ran about twice as slow as for the run of 06f42a7: three function frames from reset (auto-zero, tap16 and tap128) took 573 s of wall time alone and 629 s of analysis time with three other decks running, 30,922 time points and 157,871 iterations, and two frames took 370 s with two other decks running, where they took 188 to 222 s alone before, with the same 19,358 points and 92,282 iterations (by hand, tt). An idle slot takes 57 time points, about 16 after each clock edge as the step doubles back from a tenth of a nanosecond and 25 under the 0.1 us step limit. Two settings were tried on those three frames and were not kept. ngspice's bypass option took 27% of the CPU time off, but vaz ended the first auto-zero frame at 254 mV where it settles at 506 mV, and the tap128 frame's sample had grown to 36.7 mV 80 us after amp closed against 50.9 mV. Without the step limit the frames took 16% less, but the one-shot gave 84 strobes where 110 were due, missing one at every second clock in the tap128 frame, and that frame decided a half period late. Both together took 39% off with the same faults. A larger DC iteration limit in the ota bench (itl2 of 500) left 48 of its 143 gmin-stepping starts, but the bench took longer than twice its time and was stopped. The function bench now has 100 minutes and the standby bench 60, and the clean-clone CI run of eb36734 passed with them in 67 minutes 29 seconds, its function bench taking 61 to 62 minutes a corner. The CI time stays listed.
 
 ## Controller
 
