@@ -91,23 +91,23 @@ Rows that are not met, and the parts of the specification that are not built yet
 
 ## Run time
 
-The clean-clone CI run of 06f42a7, with an empty HOME, took 35 minutes 43 seconds on this machine with eight cores and 224.5 minutes of CPU (13,391 s user and 81 s system, /usr/bin/time -v), over the 30 and 150 minutes aimed at, and that is listed in signoff/pending. The machine ran slower than for the run of 7499650 (27 minutes 40 seconds, 173.8 minutes): two function frames took 188 to 222 s of CPU after this run where they took 153 s in the morning, with the same time points and iterations (doc/design_notes.md). The table gives each bench's CPU time in the run of 06f42a7, taken as the wall time of its run folders, since every simulation is one single-threaded process.
+The clean-clone CI run of eb36734, with an empty HOME, passed in 67 minutes 29 seconds on this machine with eight cores and 432.9 minutes of CPU (25,851 s user and 125 s system, /usr/bin/time -v), over the 30 and 150 minutes aimed at, and that is listed in signoff/pending. The function bench took 61 to 62 minutes at each corner, and its 14 frames set the whole check's wall time. The table gives each bench's CPU time in that run, taken as the wall time of its run folders, since every simulation is one single-threaded process, and the CPU minutes of the run of 06f42a7 beside it.
 
-| Bench | Runs | CPU minutes |
-|---|---|---|
-| function | 3 | 101.9 |
-| convert | 3 | 30.5 |
-| standby | 1 | 18.6 |
-| decision | 3 | 15.8 |
-| offset | 30 | 12.7 |
-| offset_after | 3 | 10.8 |
-| ota | 3 | 10.3 |
-| threshold | 30 | 10.0 |
-| power | 1 | 7.0 |
-| strobe | 3 | 4.3 |
-| loop, noise, ladder, startup, the core's DRC, LVS, extraction and own row, and the planted fault | | under 1 each |
+| Bench | Runs | CPU minutes, eb36734 | CPU minutes, 06f42a7 |
+|---|---|---|---|
+| function | 3 | 184.1 | 101.9 |
+| convert | 3 | 63.0 | 30.5 |
+| decision | 3 | 40.3 | 15.8 |
+| standby | 1 | 33.4 | 18.6 |
+| offset | 30 | 25.5 | 12.7 |
+| offset_after | 3 | 22.0 | 10.8 |
+| ota | 3 | 20.7 | 10.3 |
+| threshold | 30 | 17.1 | 10.0 |
+| power | 1 | 13.0 | 7.0 |
+| strobe | 3 | 9.5 | 4.3 |
+| loop, noise, ladder, startup, the core's DRC, LVS, extraction and own row, and the planted faults | | 1.0 at most each | under 1 each |
 
-The clean-clone CI run of 9d8a1a6 took 63 minutes 23 seconds and 430.7 minutes of CPU, with the machine about twice as slow as for the run of 06f42a7, and failed because the function bench at tt and the standby bench had not ended within their time limits of 60 and 30 minutes. They now have 100 and 60 minutes (signoff/eritau.toml). With those limits the clean-clone CI run of eb36734 passed in 67 minutes 29 seconds and 432.9 minutes of CPU (25,851 s user and 125 s system) on the same slow machine. Its function bench took 61 to 62 minutes at each corner, and those 14 frames set the whole check's wall time. The other benches took, in minutes of CPU: convert 63.0, decision 40.3, standby 33.4, offset 25.5, offset_after 22.0, ota 20.7, threshold 17.1, power 13.0 and strobe 9.5.
+The run of 06f42a7 took 35 minutes 43 seconds and 224.5 minutes of CPU. The machine ran about twice as slow for the runs of 9d8a1a6 and eb36734, with the same time points and iterations in two function frames run by hand (doc/design_notes.md). The run of 9d8a1a6 took 63 minutes 23 seconds and 430.7 minutes of CPU and failed because the function bench at tt and the standby bench had not ended within their time limits of 60 and 30 minutes, which are now 100 and 60 minutes (signoff/eritau.toml).
 
 The threshold bench runs only the comparator's ramp for its 30 mismatch samples, the decision bench's reference runs set a breakpoint every 90 ps, which holds their step to 48 ps, the offset bench runs with a 0.25 us step limit, since it holds the clock and strobes off, and the ota bench turns off each OTA instance in the sweeps that do not read it. Each took 43 to 55% off its runs (design notes); the comparator bench keeps its delays, kickback and currents for make crossings and is not run in CI.
 
